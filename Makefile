@@ -10,9 +10,9 @@ NET := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCH))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
-JOBS ?= 3
+JOBS ?= 4
 
-.PHONY: all netlists stim test check demo clean
+.PHONY: all netlists generated test check demo clean
 all: netlists
 
 netlists: $(NET)
@@ -24,12 +24,25 @@ build/spice/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# The generated SPICE levels, stimuli and expected vectors must equal what their generators write.
+generated:
+	$(PYTHON) tools/mkcore.py
+	$(PYTHON) tools/pattern.py
+	$(PYTHON) tools/benchstim.py
+	git diff --exit-code -- spice 'benches/*.stim' 'benches/*.expect' || { echo "generated files differ from their generators' output"; exit 1; }
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists test
-	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+# -j 4: a whole-core ngspice run holds ~5 GB (the kit's models are copied per device)
+check: netlists generated test
+	@for c in $(CONFIGS); do signoff run $$c -j $(JOBS) || exit 1; done
 	@echo "--- signoff/pending"; cat signoff/pending
+
+# The typical search pattern on transistors (~35 minutes), its table and its match vectors.
+demo: netlists
+	signoff sim signoff/tenon_match.toml search_pattern --corner tt
+	$(PYTHON) tools/pattern.py --show
 
 clean:
 	rm -rf build

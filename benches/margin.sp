@@ -78,7 +78,7 @@ xlpvalid lovalid valid vload vload sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 nf=1
 clvalid valid 0 10f
 
 * ---- measure
-.tran 0.2n 95n
+.tran 0.5n 95n
 .save v(vdd) v(valid) v(xcore.strobe) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xcore.xarr.xw0.ml2)
 .control
 set num_threads=1

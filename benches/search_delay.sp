@@ -78,7 +78,7 @@ xlpvalid lovalid valid vload vload sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 nf=1
 clvalid valid 0 10f
 
 * ---- measure (cycle k starts at 20 + 25 k ns)
-.tran 0.2n 145n
+.tran 0.5n 145n
 .save v(vdd) v(valid) v(match0) v(xcore.sl15) v(xcore.sl0)
 .control
 set num_threads=1

@@ -8,8 +8,8 @@
 .include $ROOT/spice/tcam_array.spice
 .include $ROOT/spice/tcam_core.spice
 
-* ---- stimulus: supply, clock and inputs (200 ohm, 100 ps edges; tools/benchstim.py), and the
-* bias current, gated off by the chip while PD is high, bias and reference
+* ---- stimulus: supply, clock and inputs (200 ohm, 100 ps edges; tools/benchstim.py), the bias
+* current (gated off by the chip while PD is high) and the reference
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 .include $ROOT/benches/standby.stim
@@ -79,12 +79,12 @@ xlpvalid lovalid valid vload vload sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 nf=1
 clvalid valid 0 10f
 
 * ---- measure
-.tran 0.5n 795n
+.tran 2n 795n
 .save v(vdd) i(vdd) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
-.meas tran istb avg i(vdd) from=520n to=620n
 .control
 set num_threads=1
 run
+meas tran istb avg i(vdd) from=520n to=620n
 let standby_ua = -istb * 1e6
 print standby_ua
 set wr_singlescale

@@ -76,7 +76,7 @@ xlpvalid lovalid valid vload vload sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 nf=1
 clvalid valid 0 10f
 
 * ---- measure
-.tran 0.5n 320n
+.tran 1n 320n
 .save v(vdd) v(pd) v(xcore.strobe) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 .control
 set num_threads=1

@@ -59,42 +59,48 @@ T {as in mlsa1} 1890 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 200 0 0 {name=MKN W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 170 0 1 {name=l1026 lab=SB}
 C {devices/lab_pin.sym} 2680 200 0 0 {name=l1027 lab=STOP}
-C {devices/lab_pin.sym} 2720 230 0 1 {name=l1028 lab=VSS}
+C {devices/lab_pin.sym} 2720 230 0 1 {name=l1028 lab=kn}
 C {devices/lab_pin.sym} 2720 200 0 1 {name=l1029 lab=VSS}
 T {as in mlsa1} 2790 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MO1N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l1030 lab=STOP}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l1031 lab=SB}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MKR W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l1030 lab=kn}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l1031 lab=RUN}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l1032 lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l1033 lab=VSS}
-T {STOP driver: dummy Npass, the CHGB gate and STOPB (~8 fF)} 90 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MO1P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 430 0 1 {name=l1034 lab=STOP}
+T {as in mlsa1: no fight with MPRE in reset} 90 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MO1N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 370 0 1 {name=l1034 lab=STOP}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l1035 lab=SB}
-C {devices/lab_pin.sym} 920 370 0 1 {name=l1036 lab=VDD}
-C {devices/lab_pin.sym} 920 400 0 1 {name=l1037 lab=VDD}
+C {devices/lab_pin.sym} 920 430 0 1 {name=l1036 lab=VSS}
+C {devices/lab_pin.sym} 920 400 0 1 {name=l1037 lab=VSS}
 T {STOP driver: dummy Npass, the CHGB gate and STOPB (~8 fF)} 990 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MO2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 370 0 1 {name=l1038 lab=STOPB}
-C {devices/lab_pin.sym} 1780 400 0 0 {name=l1039 lab=STOP}
-C {devices/lab_pin.sym} 1820 430 0 1 {name=l1040 lab=VSS}
-C {devices/lab_pin.sym} 1820 400 0 1 {name=l1041 lab=VSS}
-T {STOPB: the dummy comparator's tail switch} 1890 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 400 0 0 {name=MO2P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 430 0 1 {name=l1042 lab=STOPB}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MO1P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 430 0 1 {name=l1038 lab=STOP}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l1039 lab=SB}
+C {devices/lab_pin.sym} 1820 370 0 1 {name=l1040 lab=VDD}
+C {devices/lab_pin.sym} 1820 400 0 1 {name=l1041 lab=VDD}
+T {STOP driver: dummy Npass, the CHGB gate and STOPB (~8 fF)} 1890 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 400 0 0 {name=MO2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 370 0 1 {name=l1042 lab=STOPB}
 C {devices/lab_pin.sym} 2680 400 0 0 {name=l1043 lab=STOP}
-C {devices/lab_pin.sym} 2720 370 0 1 {name=l1044 lab=VDD}
-C {devices/lab_pin.sym} 2720 400 0 1 {name=l1045 lab=VDD}
+C {devices/lab_pin.sym} 2720 430 0 1 {name=l1044 lab=VSS}
+C {devices/lab_pin.sym} 2720 400 0 1 {name=l1045 lab=VSS}
 T {STOPB: the dummy comparator's tail switch} 2790 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MPASS W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l1046 lab=DML1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MO2P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l1046 lab=STOPB}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l1047 lab=STOP}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l1048 lab=DML2}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l1049 lab=VSS}
-T {dummy Npass: the same as each word's} 90 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MRST2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 570 0 1 {name=l1050 lab=DML2}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l1051 lab=MLRST}
-C {devices/lab_pin.sym} 920 630 0 1 {name=l1052 lab=VSS}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l1048 lab=VDD}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l1049 lab=VDD}
+T {STOPB: the dummy comparator's tail switch} 90 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MPASS W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 570 0 1 {name=l1050 lab=DML1}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l1051 lab=STOP}
+C {devices/lab_pin.sym} 920 630 0 1 {name=l1052 lab=DML2}
 C {devices/lab_pin.sym} 920 600 0 1 {name=l1053 lab=VSS}
-T {dummy ML2 reset: as in mlsa2} 990 580 0 0 0.2 0.2 {}
+T {dummy Npass: the same as each word's} 990 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MRST2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l1054 lab=DML2}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l1055 lab=MLRST}
+C {devices/lab_pin.sym} 1820 630 0 1 {name=l1056 lab=VSS}
+C {devices/lab_pin.sym} 1820 600 0 1 {name=l1057 lab=VSS}
+T {dummy ML2 reset: as in mlsa2} 1890 580 0 0 0.2 0.2 {}

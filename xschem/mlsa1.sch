@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l1016 lab=SB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l1017 lab=RUN}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l1018 lab=VDD}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l1019 lab=VDD}
-T {SB precharge while reset: 0.84 overpowers the low keeper MKN} 90 180 0 0 0.2 0.2 {}
+T {SB precharge while reset: 0.84, ~0.1 ns} 90 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MKP W=0.42 L=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l1020 lab=SB}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l1021 lab=MLSO}
@@ -55,30 +55,36 @@ T {high keeper: weak (L = 2, ~5 uA) so N1 sets the latch just above its threshol
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MKN W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l1024 lab=SB}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l1025 lab=MLSO}
-C {devices/lab_pin.sym} 1820 230 0 1 {name=l1026 lab=VSS}
+C {devices/lab_pin.sym} 1820 230 0 1 {name=l1026 lab=kn}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l1027 lab=VSS}
-T {low keeper: holds MLSO set when sharing pulls ML1 down; weaker than MPRE} 1890 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 200 0 0 {name=MO1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 170 0 1 {name=l1028 lab=MLSO}
-C {devices/lab_pin.sym} 2680 200 0 0 {name=l1029 lab=SB}
+T {low keeper: holds MLSO set when sharing pulls ML1 down} 1890 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 200 0 0 {name=MKR W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 170 0 1 {name=l1028 lab=kn}
+C {devices/lab_pin.sym} 2680 200 0 0 {name=l1029 lab=RUN}
 C {devices/lab_pin.sym} 2720 230 0 1 {name=l1030 lab=VSS}
 C {devices/lab_pin.sym} 2720 200 0 1 {name=l1031 lab=VSS}
-T {MLSO driver: Npass, the NOR of mlsa2 and the keepers (~5 fF)} 2790 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MO1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l1032 lab=MLSO}
+T {opens the low keeper in reset, so MPRE meets no fight (a ratio the cold pfet loses at 1.62 V)} 2790 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MO1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l1032 lab=MLSO}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l1033 lab=SB}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l1034 lab=VDD}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l1035 lab=VDD}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l1034 lab=VSS}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l1035 lab=VSS}
 T {MLSO driver: Npass, the NOR of mlsa2 and the keepers (~5 fF)} 90 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MO2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 370 0 1 {name=l1036 lab=MLSOB}
-C {devices/lab_pin.sym} 880 400 0 0 {name=l1037 lab=MLSO}
-C {devices/lab_pin.sym} 920 430 0 1 {name=l1038 lab=VSS}
-C {devices/lab_pin.sym} 920 400 0 1 {name=l1039 lab=VSS}
-T {MLSOB: tail switch and comparator clamp (~4 fF)} 990 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MO2P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 430 0 1 {name=l1040 lab=MLSOB}
+C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MO1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 430 0 1 {name=l1036 lab=MLSO}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l1037 lab=SB}
+C {devices/lab_pin.sym} 920 370 0 1 {name=l1038 lab=VDD}
+C {devices/lab_pin.sym} 920 400 0 1 {name=l1039 lab=VDD}
+T {MLSO driver: Npass, the NOR of mlsa2 and the keepers (~5 fF)} 990 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MO2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 370 0 1 {name=l1040 lab=MLSOB}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l1041 lab=MLSO}
-C {devices/lab_pin.sym} 1820 370 0 1 {name=l1042 lab=VDD}
-C {devices/lab_pin.sym} 1820 400 0 1 {name=l1043 lab=VDD}
+C {devices/lab_pin.sym} 1820 430 0 1 {name=l1042 lab=VSS}
+C {devices/lab_pin.sym} 1820 400 0 1 {name=l1043 lab=VSS}
 T {MLSOB: tail switch and comparator clamp (~4 fF)} 1890 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 400 0 0 {name=MO2P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 430 0 1 {name=l1044 lab=MLSOB}
+C {devices/lab_pin.sym} 2680 400 0 0 {name=l1045 lab=MLSO}
+C {devices/lab_pin.sym} 2720 370 0 1 {name=l1046 lab=VDD}
+C {devices/lab_pin.sym} 2720 400 0 1 {name=l1047 lab=VDD}
+T {MLSOB: tail switch and comparator clamp (~4 fF)} 2790 380 0 0 0.2 0.2 {}
