@@ -20,8 +20,7 @@ import sys
 
 import numpy as np
 
-from energy import InputError, check_window, column, read_wrdata
-from pattern import read_expect
+from energy import InputError, check_window, checked_rows, column, read_wrdata
 
 SAMPLE_BEFORE_END = 0.3e-9
 NBITS = 16
@@ -39,14 +38,7 @@ def bits_text(bits):
 
 def row_errors(data, expect):
     """[(row, errors, miss line or None)] for the checked cycles of EXPECT in DATA."""
-    try:
-        rows = read_expect(expect)
-    except OSError as e:
-        raise InputError(f"{expect}: cannot read ({e.strerror})") from None
-    except ValueError as e:
-        raise InputError(str(e)) from None
-    if not any(r[1] == "search" for r in rows):
-        raise InputError(f"{expect}: no search cycle")
+    rows = checked_rows(expect)
     cols = read_wrdata(data)
     t = cols["time"]
     vdd = column(cols, "v(vdd)", path=data)

@@ -88,18 +88,22 @@ def window_energy(t, p, a, b):
     return float(np.sum((pp[1:] + pp[:-1]) * np.diff(tt)) / 2)
 
 
-def search_rows(expect):
-    """The `search` rows of an .expect file; InputError if garbled or if there is none."""
+def checked_rows(expect):
+    """Every row of an .expect file; InputError if garbled or if it has no search cycle."""
     try:
         rows = read_expect(expect)
     except OSError as e:
         raise InputError(f"{expect}: cannot read ({e.strerror})") from None
     except ValueError as e:
         raise InputError(str(e)) from None
-    rows = [r for r in rows if r[1] == "search"]
-    if not rows:
+    if not any(r[1] == "search" for r in rows):
         raise InputError(f"{expect}: no search cycle")
     return rows
+
+
+def search_rows(expect):
+    """The `search` rows of an .expect file; InputError if garbled or if there is none."""
+    return [r for r in checked_rows(expect) if r[1] == "search"]
 
 
 def cycle_energies(data, expect):

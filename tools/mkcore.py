@@ -63,28 +63,23 @@ def sense(lines):
     ]
 
 
-def word():
-    L = head("tcam_word: 16 ternary cells, 6 on ML1 and 10 on ML2, their wordline driver and sense path")
-    L += [f".subckt tcam_word {word_ports()}"]
-    L += ["xwl VDD VSS WCLK D0 D1 D2 D3 PD WL wl_driver",
-          f"cwl WL VSS {C_WL}f   $ wordline wire, estimated: 16 cells x 4.6 um"]
+def word(cmp=False):
+    """A word of 16 whole cells (with its wordline driver), or of compare stacks only (cmp)."""
+    if cmp:
+        L = head("tcam_word_cmp: a word of compare stacks only, its stored digits as ports (A, B per bit)")
+        L += [f".subckt tcam_word_cmp VDD VSS {bits('SL')} {bits('SLB')} {bits('A')} {bits('B')} "
+              "VBP VREF RUN MLRST CHGB STROBE SAMPLE MATCH"]
+    else:
+        L = head("tcam_word: 16 ternary cells, 6 on ML1 and 10 on ML2, their wordline driver and sense path")
+        L += [f".subckt tcam_word {word_ports()}"]
+        L += ["xwl VDD VSS WCLK D0 D1 D2 D3 PD WL wl_driver",
+              f"cwl WL VSS {C_WL}f   $ wordline wire, estimated: 16 cells x 4.6 um"]
     for j in range(B - 1, -1, -1):
         ml = "ML1" if j in SEG1 else "ML2"
-        L.append(f"xc{j} VDD VSS WL BLA{j} BLAB{j} BLB{j} BLBB{j} SL{j} SLB{j} {ml} tcam_cell")
+        L.append(f"xc{j} VSS A{j} B{j} SL{j} SLB{j} {ml} tcam_cmp_cell" if cmp else
+                 f"xc{j} VDD VSS WL BLA{j} BLAB{j} BLB{j} BLBB{j} SL{j} SLB{j} {ml} tcam_cell")
     sense(L)
-    L += [".ends tcam_word", ""]
-    return L
-
-
-def cmp_word():
-    L = head("tcam_word_cmp: a word of compare stacks only, its stored digits as ports (A, B per bit)")
-    L += [f".subckt tcam_word_cmp VDD VSS {bits('SL')} {bits('SLB')} {bits('A')} {bits('B')} "
-          "VBP VREF RUN MLRST CHGB STROBE SAMPLE MATCH"]
-    for j in range(B - 1, -1, -1):
-        ml = "ML1" if j in SEG1 else "ML2"
-        L.append(f"xc{j} VSS A{j} B{j} SL{j} SLB{j} {ml} tcam_cmp_cell")
-    sense(L)
-    L += [".ends tcam_word_cmp", ""]
+    L += [".ends tcam_word_cmp" if cmp else ".ends tcam_word", ""]
     return L
 
 
@@ -194,7 +189,7 @@ def write(name, lines):
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
     write("tcam_word.spice", word())
-    write("tcam_word_cmp.spice", cmp_word())
+    write("tcam_word_cmp.spice", word(cmp=True))
     write("tcam_dummy_word.spice", dummy_word())
     write("tcam_array.spice", array())
     write("tcam_array_cmp.spice", array_cmp())

@@ -31,14 +31,43 @@ named `dev_*` were design-time decks outside the project's benches.
    searches), so it has no memory of the race; SAMPLE clocks the MATCH flops
    once it has regenerated.
 
+7. **Sense-latch reset lost a ratio fight.** (search_delay and wake at sf_cold;
+   search_pattern at tt) In reset, the precharge PMOS had to overpower the latch's
+   low keeper (NMOS, on while MLSO was set). At -40 C and 1.62 V the pfet's
+   threshold leaves it ~0.45 V of overdrive against the NMOS's ~1 V: SB sat at
+   0.45 V, STOP stayed set, and no search completed at sf_cold; at tt the same
+   fight left 29 wrong bits in the search pattern. Fix: the low keeper is in
+   series with an NMOS gated by RUN, so in reset nothing fights the precharge.
+
+## Bias and wake (bias_mirror; bias_wake bench, schematic)
+
+8. **A one-shot release kick was too slow.** After the kick the diode alone
+   settles VBP with C_VBP/gm (9 to 12 ns), and the undershoot needed ~5 of those:
+   44 to 48 ns at every corner against 40. Fix: a timed window (19 to 34 ns) in
+   which the diode's own current is compared with IBIAS and drives a 32-unit
+   boost bank onto VBP (a servo); the diode takes VBP over at the window's end.
+   VBP settles in 11 to 16 ns. This servo is a feedback loop: its stability row
+   is still to be written (signoff/pending).
+9. **I1 was 3.3 x IBIAS, not 4.** Each word's charge switch drops 23 mV at
+   16 uA and the diode had none. Fix: four copies of that switch in series in
+   the diode's source (the same drop at a quarter of the current).
+10. **An open-loop copy of the diode landed 15% low to 7% high**, its NMOS sink
+   in the knee at sf_cold. Fix: the diode itself is the servo's comparator.
+11. **The servo rang at fs_hot** while it sensed VBP behind the BST-VBP switch.
+   Fix: it senses BST, which leaves that switch outside the loop.
+12. **Switch charge at the window's end** (W >= 2 um switches) moved I1 by 3 to
+   8%. Fix: minimum CMOS switches sized to cancel each other.
+13. **Standby leakage of the PD logic** was ~165 nA at ff_hot; high-threshold
+   minimum PMOS brought it to 8 nA.
+
 ## Searchlines and inputs
 
-7. **Key latch hold violation.** (margin, tt) The key-latch enable was five
+14. **Key latch hold violation.** (margin, tt) The key-latch enable was five
    gates behind CLK; the next cycle's key, which arrives 0.2 ns after the CLK
    rise (design review R3), entered the latch, and the search ran on the wrong
    key. Fix: KG = NOR2(CLK, not SEARCH asked), one gate from the pin, and each
    latch closes on a local inverter of KG, as the input latches do.
-8. **Key flops replaced by latches.** The first cut held the key in
+15. **Key flops replaced by latches.** The first cut held the key in
    master-slave flops clocked at the CLK rise (56 devices a column). Latches
    open in the low phase before a search (32 to 36 devices a column) move the
    searchlines while the match lines are still held in reset, and save ~380
@@ -46,16 +75,27 @@ named `dev_*` were design-time decks outside the project's benches.
 
 ## Benches and measurement
 
-9. **`.meas` results are not vectors in `.control`.** (search_delay, margin)
+16. **`.meas` results are not vectors in `.control`.** (search_delay, margin)
    Lines computed from `.meas` results failed. Fix: measure inside `.control`,
    with thresholds as vectors substituted by `$&name`.
-10. **No ternary operator in ngspice's `let`.** Fix: the later of two times is
+17. **No ternary operator in ngspice's `let`.** Fix: the later of two times is
    (a + b + |a - b|) / 2; a wrong latched decision sets delta_mv to 0 with `if`.
-11. **`>` and `<` in `.control` are redirections.** (write_col) Fix: `gt`, `lt`.
+18. **`>` and `<` in `.control` are redirections.** (write_col) Fix: `gt`, `lt`.
+
+## Energy (search_pattern, tt, schematic)
+
+19. **6.2 pJ a search against 4 pJ.** (run of 22:56, before the fix of 7) The
+    energy of a search cycle split by time from its CLK rise: 0 to 1 ns 0.4 pJ
+    (clocks and latches), 1 to 2 ns ~1.0 pJ (EVAL, RUN, CHGB and the first
+    segment's charge), 2 to 6 ns 1.5 to 2.5 pJ (sharing, strobe, latches,
+    early reset), at the CLK fall 0.5 to 1.9 pJ (the key latches open and the
+    searchlines move to the next key), and 0.42 pJ in the rest of the low phase,
+    against 0.12 pJ after a write cycle: ~14 uA more flows for ~11 ns after a
+    search, which is not found yet. Not yet attempted: the row stays pending.
 
 ## Simulation cost
 
-12. **ngspice's netlist expansion grows with the square of the device count.**
+20. **ngspice's netlist expansion grows with the square of the device count.**
     (scaling decks, tt) 1,000 kit MOS took 17.6 s to expand, 2,000 took 66.6 s:
     each kit MOS is a subcircuit with its own copies of 48 binned models. The
     whole core (~6,700 MOS) spends ~13 minutes in expansion alone, so only the
