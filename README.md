@@ -85,7 +85,7 @@ the expected match vectors.
 - The compare-only view (`spice/tcam_core_cmp.spice`, `spice/tcam_array_cmp.spice`)
   has the whole search path and a fixed table tied to the rails, without the write
   path; search_delay, wake and margin use it, because ngspice's netlist expansion of
-  the kit's devices grows with the square of the device count (docs/design-notes.md, 20).
+  the kit's devices grows with the square of the device count (docs/design-notes.md, 22).
 
 ## CI time
 

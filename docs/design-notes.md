@@ -31,12 +31,11 @@ named `dev_*` were design-time decks outside the project's benches.
    searches), so it has no memory of the race; SAMPLE clocks the MATCH flops
    once it has regenerated.
 
-7. **Sense-latch reset lost a ratio fight.** (search_delay and wake at sf_cold;
-   search_pattern at tt) In reset, the precharge PMOS had to overpower the latch's
+7. **Sense-latch reset lost a ratio fight.** (search_delay and wake at sf_cold)
+   In reset, the precharge PMOS had to overpower the latch's
    low keeper (NMOS, on while MLSO was set). At -40 C and 1.62 V the pfet's
    threshold leaves it ~0.45 V of overdrive against the NMOS's ~1 V: SB sat at
-   0.45 V, STOP stayed set, and no search completed at sf_cold; at tt the same
-   fight left 29 wrong bits in the search pattern. Fix: the low keeper is in
+   0.45 V, STOP stayed set, and no search completed at sf_cold. Fix: the low keeper is in
    series with an NMOS gated by RUN, so in reset nothing fights the precharge.
 
 ## Bias and wake (bias_mirror; bias_wake bench, schematic)
@@ -82,9 +81,31 @@ named `dev_*` were design-time decks outside the project's benches.
    (a + b + |a - b|) / 2; a wrong latched decision sets delta_mv to 0 with `if`.
 18. **`>` and `<` in `.control` are redirections.** (write_col) Fix: `gt`, `lt`.
 
+19. **Write-data latches: a hold race, found and not yet mended.** (search_pattern
+   in the CI run of 2026-12-22: 28 wrong bits at tt, 32 at ss_cold, 63 at
+   sf_cold, 0 at ff_hot) The errors are missed and false matches scattered over
+   words, none at the fast corner: the signature of a hold race. The bitline
+   drivers' data latches close on WDG = NAND3(CLKB, WE, PDB) and an inverter
+   that drives ~100 fF, three gates behind CLK plus the latches' own inverter,
+   while the next word's data arrive 0.2 ns after the CLK rise (design review
+   R3); the key latches had the same race (entry 14). The standby bench, at
+   ff_hot, wrote and read back the same table without an error. Cause inferred
+   from the pattern of errors and the gate count; not yet confirmed by a
+   simulation of the latch nodes. Fix to make: WDG = NOR2(CLK, NAND2(WE, PDB)),
+   one gate from the pin, as KG (made after that run; see the README for the run that checks it).
+
+20. **MATCH flops sample the sense latch with no set-up margin at ss_cold.** (margin,
+   ss_cold, 30 samples, CI run of 2026-12-22) In most samples one to three words
+   that match read 0, although word 0's ML2 stood at ~800 mV against VREF's 100 mV
+   at the strobe; only misses, never false matches. SAMPLE comes four long-channel
+   stages after STROBE, while the fired latch, its buffer and the NOR take about as
+   long: the flop sees DM still at its reset value when mismatch slows a word's
+   path. The nominal run at ss_cold passed. Fix (after that run): SAMPLE six long-channel stages after
+   STROBE instead of four, and a 3 um latch tail instead of 2 um.
+
 ## Energy (search_pattern, tt, schematic)
 
-19. **6.2 pJ a search against 4 pJ.** (run of 22:56, before the fix of 7) The
+21. **6.2 pJ a search against 4 pJ.** (run of 22:56, before the fix of 7) The
     energy of a search cycle split by time from its CLK rise: 0 to 1 ns 0.4 pJ
     (clocks and latches), 1 to 2 ns ~1.0 pJ (EVAL, RUN, CHGB and the first
     segment's charge), 2 to 6 ns 1.5 to 2.5 pJ (sharing, strobe, latches,
@@ -95,7 +116,7 @@ named `dev_*` were design-time decks outside the project's benches.
 
 ## Simulation cost
 
-20. **ngspice's netlist expansion grows with the square of the device count.**
+22. **ngspice's netlist expansion grows with the square of the device count.**
     (scaling decks, tt) 1,000 kit MOS took 17.6 s to expand, 2,000 took 66.6 s:
     each kit MOS is a subcircuit with its own copies of 48 binned models. The
     whole core (~6,700 MOS) spends ~13 minutes in expansion alone, so only the
