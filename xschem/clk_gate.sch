@@ -155,54 +155,54 @@ C {devices/lab_pin.sym} 880 1000 0 0 {name=l1085 lab=wclkn}
 C {devices/lab_pin.sym} 920 970 0 1 {name=l1086 lab=VDD}
 C {devices/lab_pin.sym} 920 1000 0 1 {name=l1087 lab=VDD}
 T {WCLK driver: 16 wordline and 16 bitline drivers (~60 fF)} 990 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MGNA W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 970 0 1 {name=l1088 lab=web}
-C {devices/lab_pin.sym} 1780 1000 0 0 {name=l1089 lab=WE}
-C {devices/lab_pin.sym} 1820 1030 0 1 {name=l1090 lab=G_x}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MGNA W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 970 0 1 {name=l1088 lab=wdgn}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=l1089 lab=CLKB}
+C {devices/lab_pin.sym} 1820 1030 0 1 {name=l1090 lab=G_x1}
 C {devices/lab_pin.sym} 1820 1000 0 1 {name=l1091 lab=VSS}
-T {write asked and not PD: static through the low phase} 1890 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1000 0 0 {name=MGNB W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 970 0 1 {name=l1092 lab=G_x}
-C {devices/lab_pin.sym} 2680 1000 0 0 {name=l1093 lab=PDB}
-C {devices/lab_pin.sym} 2720 1030 0 1 {name=l1094 lab=VSS}
+T {data-latch enable: CLK low, WE asked, not PD} 1890 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1000 0 0 {name=MGNB W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 970 0 1 {name=l1092 lab=G_x1}
+C {devices/lab_pin.sym} 2680 1000 0 0 {name=l1093 lab=WE}
+C {devices/lab_pin.sym} 2720 1030 0 1 {name=l1094 lab=G_x2}
 C {devices/lab_pin.sym} 2720 1000 0 1 {name=l1095 lab=VSS}
-T {write asked and not PD: static through the low phase} 2790 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MGPA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l1096 lab=web}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l1097 lab=WE}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l1098 lab=VDD}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l1099 lab=VDD}
-T {write asked and not PD: static through the low phase} 90 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MGPB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1230 0 1 {name=l1100 lab=web}
-C {devices/lab_pin.sym} 880 1200 0 0 {name=l1101 lab=PDB}
+T {data-latch enable: CLK low, WE asked, not PD} 2790 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MGNC W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l1096 lab=G_x2}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l1097 lab=PDB}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l1098 lab=VSS}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l1099 lab=VSS}
+T {data-latch enable: CLK low, WE asked, not PD} 90 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MGPA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1230 0 1 {name=l1100 lab=wdgn}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l1101 lab=CLKB}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=l1102 lab=VDD}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l1103 lab=VDD}
-T {write asked and not PD: static through the low phase} 990 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MGDNA W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1170 0 1 {name=l1104 lab=WDG}
-C {devices/lab_pin.sym} 1780 1200 0 0 {name=l1105 lab=CLK}
-C {devices/lab_pin.sym} 1820 1230 0 1 {name=l1106 lab=VSS}
-C {devices/lab_pin.sym} 1820 1200 0 1 {name=l1107 lab=VSS}
-T {WDG pull-down on CLK: 1.5 um closes 32 data latches (~100 fF) in ~0.1 ns (hold < 0.2 ns, design review R3)} 1890 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1200 0 0 {name=MGDNB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1170 0 1 {name=l1108 lab=WDG}
-C {devices/lab_pin.sym} 2680 1200 0 0 {name=l1109 lab=web}
-C {devices/lab_pin.sym} 2720 1230 0 1 {name=l1110 lab=VSS}
-C {devices/lab_pin.sym} 2720 1200 0 1 {name=l1111 lab=VSS}
-T {WDG pull-down when no write is asked: not timing-critical} 2790 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MGDPA W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l1112 lab=wdx}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l1113 lab=CLK}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l1114 lab=VDD}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=l1115 lab=VDD}
-T {WDG pull-up, CLK leg: opens the data latches in the low phase, ~0.3 ns is ample} 90 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=MGDPB W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {data-latch enable: CLK low, WE asked, not PD} 990 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MGPB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1230 0 1 {name=l1104 lab=wdgn}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=l1105 lab=WE}
+C {devices/lab_pin.sym} 1820 1170 0 1 {name=l1106 lab=VDD}
+C {devices/lab_pin.sym} 1820 1200 0 1 {name=l1107 lab=VDD}
+T {data-latch enable: CLK low, WE asked, not PD} 1890 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1200 0 0 {name=MGPC W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1230 0 1 {name=l1108 lab=wdgn}
+C {devices/lab_pin.sym} 2680 1200 0 0 {name=l1109 lab=PDB}
+C {devices/lab_pin.sym} 2720 1170 0 1 {name=l1110 lab=VDD}
+C {devices/lab_pin.sym} 2720 1200 0 1 {name=l1111 lab=VDD}
+T {data-latch enable: CLK low, WE asked, not PD} 2790 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MG1N W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l1112 lab=WDG}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l1113 lab=wdgn}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l1114 lab=VSS}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l1115 lab=VSS}
+T {WDG driver: 32 data latches (~50 fF)} 90 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=MG1P W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1430 0 1 {name=l1116 lab=WDG}
-C {devices/lab_pin.sym} 880 1400 0 0 {name=l1117 lab=web}
-C {devices/lab_pin.sym} 920 1370 0 1 {name=l1118 lab=wdx}
+C {devices/lab_pin.sym} 880 1400 0 0 {name=l1117 lab=wdgn}
+C {devices/lab_pin.sym} 920 1370 0 1 {name=l1118 lab=VDD}
 C {devices/lab_pin.sym} 920 1400 0 1 {name=l1119 lab=VDD}
-T {WDG pull-up, write leg} 990 1380 0 0 0.2 0.2 {}
+T {WDG driver: 32 data latches (~50 fF)} 990 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=MQNA W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1370 0 1 {name=l1120 lab=srb}
 C {devices/lab_pin.sym} 1780 1400 0 0 {name=l1121 lab=SEARCH}

@@ -54,12 +54,12 @@ C {devices/lab_pin.sym} 880 200 0 0 {name=l1021 lab=MLSO}
 C {devices/lab_pin.sym} 920 170 0 1 {name=l1022 lab=VDD}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l1023 lab=VDD}
 T {tail switch drive: the pair fires at STROBE, and only in a word that survived segment 1} 990 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MTAIL W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MTAIL W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l1024 lab=cs}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l1025 lab=fire}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l1026 lab=VDD}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l1027 lab=VDD}
-T {switched tail: 3 um, ~250 uA for the ~0.3 ns of a decision} 1890 180 0 0 0.2 0.2 {}
+T {switched tail: 2 um, ~150 uA for the ~0.3 ns of a decision} 1890 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 200 0 0 {name=MPA W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 230 0 1 {name=l1028 lab=pa}
 C {devices/lab_pin.sym} 2680 200 0 0 {name=l1029 lab=ML2}

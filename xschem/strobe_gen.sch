@@ -190,322 +190,298 @@ C {devices/lab_pin.sym} 2720 1170 0 1 {name=l1108 lab=d1}
 C {devices/lab_pin.sym} 2680 1200 0 0 {name=l1109 lab=STR}
 C {devices/lab_pin.sym} 2720 1230 0 1 {name=l1110 lab=VSS}
 C {devices/lab_pin.sym} 2720 1200 0 1 {name=l1111 lab=VSS}
-T {regeneration delay: 6 stages of L = 0.5, ~0.9 ns after STROBE at ss_cold (4 left no set-up under mismatch)} 2790 1180 0 0 0.2 0.2 {}
+T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 2790 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MH0P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l1112 lab=d1}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l1113 lab=STR}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l1114 lab=VDD}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l1115 lab=VDD}
-T {regeneration delay: 6 stages of L = 0.5, ~0.9 ns after STROBE at ss_cold (4 left no set-up under mismatch)} 90 1380 0 0 0.2 0.2 {}
+T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 90 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1400 0 0 {name=MH1N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1370 0 1 {name=l1116 lab=d2}
 C {devices/lab_pin.sym} 880 1400 0 0 {name=l1117 lab=d1}
 C {devices/lab_pin.sym} 920 1430 0 1 {name=l1118 lab=VSS}
 C {devices/lab_pin.sym} 920 1400 0 1 {name=l1119 lab=VSS}
-T {regeneration delay: 6 stages of L = 0.5, ~0.9 ns after STROBE at ss_cold (4 left no set-up under mismatch)} 990 1380 0 0 0.2 0.2 {}
+T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 990 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=MH1P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1430 0 1 {name=l1120 lab=d2}
 C {devices/lab_pin.sym} 1780 1400 0 0 {name=l1121 lab=d1}
 C {devices/lab_pin.sym} 1820 1370 0 1 {name=l1122 lab=VDD}
 C {devices/lab_pin.sym} 1820 1400 0 1 {name=l1123 lab=VDD}
-T {regeneration delay: 6 stages of L = 0.5, ~0.9 ns after STROBE at ss_cold (4 left no set-up under mismatch)} 1890 1380 0 0 0.2 0.2 {}
+T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 1890 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1400 0 0 {name=MH2N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 1370 0 1 {name=l1124 lab=d3}
 C {devices/lab_pin.sym} 2680 1400 0 0 {name=l1125 lab=d2}
 C {devices/lab_pin.sym} 2720 1430 0 1 {name=l1126 lab=VSS}
 C {devices/lab_pin.sym} 2720 1400 0 1 {name=l1127 lab=VSS}
-T {regeneration delay: 6 stages of L = 0.5, ~0.9 ns after STROBE at ss_cold (4 left no set-up under mismatch)} 2790 1380 0 0 0.2 0.2 {}
+T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 2790 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MH2P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l1128 lab=d3}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l1129 lab=d2}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l1130 lab=VDD}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l1131 lab=VDD}
-T {regeneration delay: 6 stages of L = 0.5, ~0.9 ns after STROBE at ss_cold (4 left no set-up under mismatch)} 90 1580 0 0 0.2 0.2 {}
+T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 90 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MH3N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1570 0 1 {name=l1132 lab=d4}
+C {devices/lab_pin.sym} 920 1570 0 1 {name=l1132 lab=STRD}
 C {devices/lab_pin.sym} 880 1600 0 0 {name=l1133 lab=d3}
 C {devices/lab_pin.sym} 920 1630 0 1 {name=l1134 lab=VSS}
 C {devices/lab_pin.sym} 920 1600 0 1 {name=l1135 lab=VSS}
-T {regeneration delay: 6 stages of L = 0.5, ~0.9 ns after STROBE at ss_cold (4 left no set-up under mismatch)} 990 1580 0 0 0.2 0.2 {}
+T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 990 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1600 0 0 {name=MH3P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1630 0 1 {name=l1136 lab=d4}
+C {devices/lab_pin.sym} 1820 1630 0 1 {name=l1136 lab=STRD}
 C {devices/lab_pin.sym} 1780 1600 0 0 {name=l1137 lab=d3}
 C {devices/lab_pin.sym} 1820 1570 0 1 {name=l1138 lab=VDD}
 C {devices/lab_pin.sym} 1820 1600 0 1 {name=l1139 lab=VDD}
-T {regeneration delay: 6 stages of L = 0.5, ~0.9 ns after STROBE at ss_cold (4 left no set-up under mismatch)} 1890 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1600 0 0 {name=MH4N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1570 0 1 {name=l1140 lab=d5}
-C {devices/lab_pin.sym} 2680 1600 0 0 {name=l1141 lab=d4}
+T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 1890 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1600 0 0 {name=MP1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1570 0 1 {name=l1140 lab=smpb}
+C {devices/lab_pin.sym} 2680 1600 0 0 {name=l1141 lab=STRD}
 C {devices/lab_pin.sym} 2720 1630 0 1 {name=l1142 lab=VSS}
 C {devices/lab_pin.sym} 2720 1600 0 1 {name=l1143 lab=VSS}
-T {regeneration delay: 6 stages of L = 0.5, ~0.9 ns after STROBE at ss_cold (4 left no set-up under mismatch)} 2790 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MH4P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=l1144 lab=d5}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l1145 lab=d4}
+T {SAMPLE buffer, first stage} 2790 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MP1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l1144 lab=smpb}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l1145 lab=STRD}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l1146 lab=VDD}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l1147 lab=VDD}
-T {regeneration delay: 6 stages of L = 0.5, ~0.9 ns after STROBE at ss_cold (4 left no set-up under mismatch)} 90 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=MH5N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1770 0 1 {name=l1148 lab=STRD}
-C {devices/lab_pin.sym} 880 1800 0 0 {name=l1149 lab=d5}
+T {SAMPLE buffer, first stage} 90 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=MP2N W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1770 0 1 {name=l1148 lab=SAMPLE}
+C {devices/lab_pin.sym} 880 1800 0 0 {name=l1149 lab=smpb}
 C {devices/lab_pin.sym} 920 1830 0 1 {name=l1150 lab=VSS}
 C {devices/lab_pin.sym} 920 1800 0 1 {name=l1151 lab=VSS}
-T {regeneration delay: 6 stages of L = 0.5, ~0.9 ns after STROBE at ss_cold (4 left no set-up under mismatch)} 990 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1800 0 0 {name=MH5P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1830 0 1 {name=l1152 lab=STRD}
-C {devices/lab_pin.sym} 1780 1800 0 0 {name=l1153 lab=d5}
+T {SAMPLE driver: 16 MATCH flop clocks (~35 fF) and wire} 990 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1800 0 0 {name=MP2P W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1830 0 1 {name=l1152 lab=SAMPLE}
+C {devices/lab_pin.sym} 1780 1800 0 0 {name=l1153 lab=smpb}
 C {devices/lab_pin.sym} 1820 1770 0 1 {name=l1154 lab=VDD}
 C {devices/lab_pin.sym} 1820 1800 0 1 {name=l1155 lab=VDD}
-T {regeneration delay: 6 stages of L = 0.5, ~0.9 ns after STROBE at ss_cold (4 left no set-up under mismatch)} 1890 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1800 0 0 {name=MP1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1770 0 1 {name=l1156 lab=smpb}
-C {devices/lab_pin.sym} 2680 1800 0 0 {name=l1157 lab=STRD}
+T {SAMPLE driver: 16 MATCH flop clocks (~35 fF) and wire} 1890 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1800 0 0 {name=MJ0N W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1770 0 1 {name=l1156 lab=e1}
+C {devices/lab_pin.sym} 2680 1800 0 0 {name=l1157 lab=SAMPLE}
 C {devices/lab_pin.sym} 2720 1830 0 1 {name=l1158 lab=VSS}
 C {devices/lab_pin.sym} 2720 1800 0 1 {name=l1159 lab=VSS}
-T {SAMPLE buffer, first stage} 2790 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MP1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2030 0 1 {name=l1160 lab=smpb}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l1161 lab=STRD}
+T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 2790 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MJ0P W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l1160 lab=e1}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l1161 lab=SAMPLE}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l1162 lab=VDD}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l1163 lab=VDD}
-T {SAMPLE buffer, first stage} 90 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2000 0 0 {name=MP2N W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1970 0 1 {name=l1164 lab=SAMPLE}
-C {devices/lab_pin.sym} 880 2000 0 0 {name=l1165 lab=smpb}
+T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 90 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2000 0 0 {name=MJ1N W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1970 0 1 {name=l1164 lab=e2}
+C {devices/lab_pin.sym} 880 2000 0 0 {name=l1165 lab=e1}
 C {devices/lab_pin.sym} 920 2030 0 1 {name=l1166 lab=VSS}
 C {devices/lab_pin.sym} 920 2000 0 1 {name=l1167 lab=VSS}
-T {SAMPLE driver: 16 MATCH flop clocks (~35 fF) and wire} 990 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=MP2P W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2030 0 1 {name=l1168 lab=SAMPLE}
-C {devices/lab_pin.sym} 1780 2000 0 0 {name=l1169 lab=smpb}
+T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 990 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=MJ1P W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2030 0 1 {name=l1168 lab=e2}
+C {devices/lab_pin.sym} 1780 2000 0 0 {name=l1169 lab=e1}
 C {devices/lab_pin.sym} 1820 1970 0 1 {name=l1170 lab=VDD}
 C {devices/lab_pin.sym} 1820 2000 0 1 {name=l1171 lab=VDD}
-T {SAMPLE driver: 16 MATCH flop clocks (~35 fF) and wire} 1890 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 2000 0 0 {name=MJ0N W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1970 0 1 {name=l1172 lab=e1}
-C {devices/lab_pin.sym} 2680 2000 0 0 {name=l1173 lab=SAMPLE}
+T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 1890 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 2000 0 0 {name=MJ2N W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1970 0 1 {name=l1172 lab=e3}
+C {devices/lab_pin.sym} 2680 2000 0 0 {name=l1173 lab=e2}
 C {devices/lab_pin.sym} 2720 2030 0 1 {name=l1174 lab=VSS}
 C {devices/lab_pin.sym} 2720 2000 0 1 {name=l1175 lab=VSS}
 T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 2790 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MJ0P W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2230 0 1 {name=l1176 lab=e1}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l1177 lab=SAMPLE}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MJ2P W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l1176 lab=e3}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l1177 lab=e2}
 C {devices/lab_pin.sym} 20 2170 0 1 {name=l1178 lab=VDD}
 C {devices/lab_pin.sym} 20 2200 0 1 {name=l1179 lab=VDD}
 T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 90 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2200 0 0 {name=MJ1N W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 2170 0 1 {name=l1180 lab=e2}
-C {devices/lab_pin.sym} 880 2200 0 0 {name=l1181 lab=e1}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2200 0 0 {name=MJ3N W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2170 0 1 {name=l1180 lab=DONE}
+C {devices/lab_pin.sym} 880 2200 0 0 {name=l1181 lab=e3}
 C {devices/lab_pin.sym} 920 2230 0 1 {name=l1182 lab=VSS}
 C {devices/lab_pin.sym} 920 2200 0 1 {name=l1183 lab=VSS}
 T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 990 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2200 0 0 {name=MJ1P W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2230 0 1 {name=l1184 lab=e2}
-C {devices/lab_pin.sym} 1780 2200 0 0 {name=l1185 lab=e1}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2200 0 0 {name=MJ3P W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2230 0 1 {name=l1184 lab=DONE}
+C {devices/lab_pin.sym} 1780 2200 0 0 {name=l1185 lab=e3}
 C {devices/lab_pin.sym} 1820 2170 0 1 {name=l1186 lab=VDD}
 C {devices/lab_pin.sym} 1820 2200 0 1 {name=l1187 lab=VDD}
 T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 1890 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 2200 0 0 {name=MJ2N W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 2170 0 1 {name=l1188 lab=e3}
-C {devices/lab_pin.sym} 2680 2200 0 0 {name=l1189 lab=e2}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 2200 0 0 {name=ME0N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2170 0 1 {name=l1188 lab=EVALB}
+C {devices/lab_pin.sym} 2680 2200 0 0 {name=l1189 lab=EVAL}
 C {devices/lab_pin.sym} 2720 2230 0 1 {name=l1190 lab=VSS}
 C {devices/lab_pin.sym} 2720 2200 0 1 {name=l1191 lab=VSS}
-T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 2790 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MJ2P W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2430 0 1 {name=l1192 lab=e3}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l1193 lab=e2}
+T {EVALB: minimum} 2790 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=ME0P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l1192 lab=EVALB}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l1193 lab=EVAL}
 C {devices/lab_pin.sym} 20 2370 0 1 {name=l1194 lab=VDD}
 C {devices/lab_pin.sym} 20 2400 0 1 {name=l1195 lab=VDD}
-T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 90 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2400 0 0 {name=MJ3N W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 2370 0 1 {name=l1196 lab=DONE}
-C {devices/lab_pin.sym} 880 2400 0 0 {name=l1197 lab=e3}
+T {EVALB: minimum} 90 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2400 0 0 {name=MRNA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2370 0 1 {name=l1196 lab=RUNW}
+C {devices/lab_pin.sym} 880 2400 0 0 {name=l1197 lab=EVALB}
 C {devices/lab_pin.sym} 920 2430 0 1 {name=l1198 lab=VSS}
 C {devices/lab_pin.sym} 920 2400 0 1 {name=l1199 lab=VSS}
-T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 990 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2400 0 0 {name=MJ3P W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2430 0 1 {name=l1200 lab=DONE}
-C {devices/lab_pin.sym} 1780 2400 0 0 {name=l1201 lab=e3}
-C {devices/lab_pin.sym} 1820 2370 0 1 {name=l1202 lab=VDD}
-C {devices/lab_pin.sym} 1820 2400 0 1 {name=l1203 lab=VDD}
-T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 1890 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 2400 0 0 {name=ME0N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 2370 0 1 {name=l1204 lab=EVALB}
-C {devices/lab_pin.sym} 2680 2400 0 0 {name=l1205 lab=EVAL}
-C {devices/lab_pin.sym} 2720 2430 0 1 {name=l1206 lab=VSS}
-C {devices/lab_pin.sym} 2720 2400 0 1 {name=l1207 lab=VSS}
-T {EVALB: minimum} 2790 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=ME0P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2630 0 1 {name=l1208 lab=EVALB}
-C {devices/lab_pin.sym} -20 2600 0 0 {name=l1209 lab=EVAL}
-C {devices/lab_pin.sym} 20 2570 0 1 {name=l1210 lab=VDD}
+T {RUN = EVAL AND NOT DONE (early reset): minimum} 990 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2400 0 0 {name=MRNB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2370 0 1 {name=l1200 lab=RUNW}
+C {devices/lab_pin.sym} 1780 2400 0 0 {name=l1201 lab=DONE}
+C {devices/lab_pin.sym} 1820 2430 0 1 {name=l1202 lab=VSS}
+C {devices/lab_pin.sym} 1820 2400 0 1 {name=l1203 lab=VSS}
+T {RUN = EVAL AND NOT DONE (early reset): minimum} 1890 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 2400 0 0 {name=MRPA W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2430 0 1 {name=l1204 lab=R_x}
+C {devices/lab_pin.sym} 2680 2400 0 0 {name=l1205 lab=EVALB}
+C {devices/lab_pin.sym} 2720 2370 0 1 {name=l1206 lab=VDD}
+C {devices/lab_pin.sym} 2720 2400 0 1 {name=l1207 lab=VDD}
+T {RUN = EVAL AND NOT DONE (early reset): minimum} 2790 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=MRPB W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=l1208 lab=RUNW}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l1209 lab=DONE}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l1210 lab=R_x}
 C {devices/lab_pin.sym} 20 2600 0 1 {name=l1211 lab=VDD}
-T {EVALB: minimum} 90 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2600 0 0 {name=MRNA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 2570 0 1 {name=l1212 lab=RUNW}
-C {devices/lab_pin.sym} 880 2600 0 0 {name=l1213 lab=EVALB}
+T {RUN = EVAL AND NOT DONE (early reset): minimum} 90 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2600 0 0 {name=MR1N W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2570 0 1 {name=l1212 lab=MLRST}
+C {devices/lab_pin.sym} 880 2600 0 0 {name=l1213 lab=RUNW}
 C {devices/lab_pin.sym} 920 2630 0 1 {name=l1214 lab=VSS}
 C {devices/lab_pin.sym} 920 2600 0 1 {name=l1215 lab=VSS}
-T {RUN = EVAL AND NOT DONE (early reset): minimum} 990 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2600 0 0 {name=MRNB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2570 0 1 {name=l1216 lab=RUNW}
-C {devices/lab_pin.sym} 1780 2600 0 0 {name=l1217 lab=DONE}
-C {devices/lab_pin.sym} 1820 2630 0 1 {name=l1218 lab=VSS}
-C {devices/lab_pin.sym} 1820 2600 0 1 {name=l1219 lab=VSS}
-T {RUN = EVAL AND NOT DONE (early reset): minimum} 1890 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 2600 0 0 {name=MRPA W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 2630 0 1 {name=l1220 lab=R_x}
-C {devices/lab_pin.sym} 2680 2600 0 0 {name=l1221 lab=EVALB}
-C {devices/lab_pin.sym} 2720 2570 0 1 {name=l1222 lab=VDD}
-C {devices/lab_pin.sym} 2720 2600 0 1 {name=l1223 lab=VDD}
-T {RUN = EVAL AND NOT DONE (early reset): minimum} 2790 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MRPB W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2830 0 1 {name=l1224 lab=RUNW}
-C {devices/lab_pin.sym} -20 2800 0 0 {name=l1225 lab=DONE}
-C {devices/lab_pin.sym} 20 2770 0 1 {name=l1226 lab=R_x}
+T {MLRST driver: 34 reset gates and 17 MLSO latches (~50 fF)} 990 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2600 0 0 {name=MR1P W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2630 0 1 {name=l1216 lab=MLRST}
+C {devices/lab_pin.sym} 1780 2600 0 0 {name=l1217 lab=RUNW}
+C {devices/lab_pin.sym} 1820 2570 0 1 {name=l1218 lab=VDD}
+C {devices/lab_pin.sym} 1820 2600 0 1 {name=l1219 lab=VDD}
+T {MLRST driver: 34 reset gates and 17 MLSO latches (~50 fF)} 1890 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 2600 0 0 {name=MR2N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2570 0 1 {name=l1220 lab=RUN}
+C {devices/lab_pin.sym} 2680 2600 0 0 {name=l1221 lab=MLRST}
+C {devices/lab_pin.sym} 2720 2630 0 1 {name=l1222 lab=VSS}
+C {devices/lab_pin.sym} 2720 2600 0 1 {name=l1223 lab=VSS}
+T {RUN driver: 17 precharge PMOS gates (~30 fF)} 2790 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MR2P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l1224 lab=RUN}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l1225 lab=MLRST}
+C {devices/lab_pin.sym} 20 2770 0 1 {name=l1226 lab=VDD}
 C {devices/lab_pin.sym} 20 2800 0 1 {name=l1227 lab=VDD}
-T {RUN = EVAL AND NOT DONE (early reset): minimum} 90 2780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2800 0 0 {name=MR1N W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 2770 0 1 {name=l1228 lab=MLRST}
+T {RUN driver: 17 precharge PMOS gates (~30 fF)} 90 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2800 0 0 {name=MCNA W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2770 0 1 {name=l1228 lab=chg}
 C {devices/lab_pin.sym} 880 2800 0 0 {name=l1229 lab=RUNW}
-C {devices/lab_pin.sym} 920 2830 0 1 {name=l1230 lab=VSS}
+C {devices/lab_pin.sym} 920 2830 0 1 {name=l1230 lab=C_x}
 C {devices/lab_pin.sym} 920 2800 0 1 {name=l1231 lab=VSS}
-T {MLRST driver: 34 reset gates and 17 MLSO latches (~50 fF)} 990 2780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2800 0 0 {name=MR1P W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2830 0 1 {name=l1232 lab=MLRST}
-C {devices/lab_pin.sym} 1780 2800 0 0 {name=l1233 lab=RUNW}
-C {devices/lab_pin.sym} 1820 2770 0 1 {name=l1234 lab=VDD}
-C {devices/lab_pin.sym} 1820 2800 0 1 {name=l1235 lab=VDD}
-T {MLRST driver: 34 reset gates and 17 MLSO latches (~50 fF)} 1890 2780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 2800 0 0 {name=MR2N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 2770 0 1 {name=l1236 lab=RUN}
-C {devices/lab_pin.sym} 2680 2800 0 0 {name=l1237 lab=MLRST}
-C {devices/lab_pin.sym} 2720 2830 0 1 {name=l1238 lab=VSS}
-C {devices/lab_pin.sym} 2720 2800 0 1 {name=l1239 lab=VSS}
-T {RUN driver: 17 precharge PMOS gates (~30 fF)} 2790 2780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MR2P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3030 0 1 {name=l1240 lab=RUN}
-C {devices/lab_pin.sym} -20 3000 0 0 {name=l1241 lab=MLRST}
+T {charge enable: RUN and not STOP} 990 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2800 0 0 {name=MCNB W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2770 0 1 {name=l1232 lab=C_x}
+C {devices/lab_pin.sym} 1780 2800 0 0 {name=l1233 lab=STOPB}
+C {devices/lab_pin.sym} 1820 2830 0 1 {name=l1234 lab=VSS}
+C {devices/lab_pin.sym} 1820 2800 0 1 {name=l1235 lab=VSS}
+T {charge enable: RUN and not STOP} 1890 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 2800 0 0 {name=MCPA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2830 0 1 {name=l1236 lab=chg}
+C {devices/lab_pin.sym} 2680 2800 0 0 {name=l1237 lab=RUNW}
+C {devices/lab_pin.sym} 2720 2770 0 1 {name=l1238 lab=VDD}
+C {devices/lab_pin.sym} 2720 2800 0 1 {name=l1239 lab=VDD}
+T {charge enable: RUN and not STOP} 2790 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MCPB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=l1240 lab=chg}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l1241 lab=STOPB}
 C {devices/lab_pin.sym} 20 2970 0 1 {name=l1242 lab=VDD}
 C {devices/lab_pin.sym} 20 3000 0 1 {name=l1243 lab=VDD}
-T {RUN driver: 17 precharge PMOS gates (~30 fF)} 90 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3000 0 0 {name=MCNA W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 2970 0 1 {name=l1244 lab=chg}
-C {devices/lab_pin.sym} 880 3000 0 0 {name=l1245 lab=RUNW}
-C {devices/lab_pin.sym} 920 3030 0 1 {name=l1246 lab=C_x}
+T {charge enable: RUN and not STOP} 90 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3000 0 0 {name=MC1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2970 0 1 {name=l1244 lab=chgb1}
+C {devices/lab_pin.sym} 880 3000 0 0 {name=l1245 lab=chg}
+C {devices/lab_pin.sym} 920 3030 0 1 {name=l1246 lab=VSS}
 C {devices/lab_pin.sym} 920 3000 0 1 {name=l1247 lab=VSS}
-T {charge enable: RUN and not STOP} 990 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 3000 0 0 {name=MCNB W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2970 0 1 {name=l1248 lab=C_x}
-C {devices/lab_pin.sym} 1780 3000 0 0 {name=l1249 lab=STOPB}
-C {devices/lab_pin.sym} 1820 3030 0 1 {name=l1250 lab=VSS}
-C {devices/lab_pin.sym} 1820 3000 0 1 {name=l1251 lab=VSS}
-T {charge enable: RUN and not STOP} 1890 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 3000 0 0 {name=MCPA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 3030 0 1 {name=l1252 lab=chg}
-C {devices/lab_pin.sym} 2680 3000 0 0 {name=l1253 lab=RUNW}
-C {devices/lab_pin.sym} 2720 2970 0 1 {name=l1254 lab=VDD}
-C {devices/lab_pin.sym} 2720 3000 0 1 {name=l1255 lab=VDD}
-T {charge enable: RUN and not STOP} 2790 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=MCPB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3230 0 1 {name=l1256 lab=chg}
-C {devices/lab_pin.sym} -20 3200 0 0 {name=l1257 lab=STOPB}
+T {CHGB buffer, first stage} 990 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3000 0 0 {name=MC1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3030 0 1 {name=l1248 lab=chgb1}
+C {devices/lab_pin.sym} 1780 3000 0 0 {name=l1249 lab=chg}
+C {devices/lab_pin.sym} 1820 2970 0 1 {name=l1250 lab=VDD}
+C {devices/lab_pin.sym} 1820 3000 0 1 {name=l1251 lab=VDD}
+T {CHGB buffer, first stage} 1890 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 3000 0 0 {name=MC2N W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2970 0 1 {name=l1252 lab=CHGB}
+C {devices/lab_pin.sym} 2680 3000 0 0 {name=l1253 lab=chgb1}
+C {devices/lab_pin.sym} 2720 3030 0 1 {name=l1254 lab=VSS}
+C {devices/lab_pin.sym} 2720 3000 0 1 {name=l1255 lab=VSS}
+T {CHGB driver: 17 charge switches of 2 um (~60 fF) and wire} 2790 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=MC2P W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3230 0 1 {name=l1256 lab=CHGB}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l1257 lab=chgb1}
 C {devices/lab_pin.sym} 20 3170 0 1 {name=l1258 lab=VDD}
 C {devices/lab_pin.sym} 20 3200 0 1 {name=l1259 lab=VDD}
-T {charge enable: RUN and not STOP} 90 3180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3200 0 0 {name=MC1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 3170 0 1 {name=l1260 lab=chgb1}
-C {devices/lab_pin.sym} 880 3200 0 0 {name=l1261 lab=chg}
+T {CHGB driver: 17 charge switches of 2 um (~60 fF) and wire} 90 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3200 0 0 {name=MV0N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 3170 0 1 {name=l1260 lab=clkcb}
+C {devices/lab_pin.sym} 880 3200 0 0 {name=l1261 lab=CLKC}
 C {devices/lab_pin.sym} 920 3230 0 1 {name=l1262 lab=VSS}
 C {devices/lab_pin.sym} 920 3200 0 1 {name=l1263 lab=VSS}
-T {CHGB buffer, first stage} 990 3180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 3200 0 0 {name=MC1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 3230 0 1 {name=l1264 lab=chgb1}
-C {devices/lab_pin.sym} 1780 3200 0 0 {name=l1265 lab=chg}
+T {local clock inverter: minimum} 990 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3200 0 0 {name=MV0P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3230 0 1 {name=l1264 lab=clkcb}
+C {devices/lab_pin.sym} 1780 3200 0 0 {name=l1265 lab=CLKC}
 C {devices/lab_pin.sym} 1820 3170 0 1 {name=l1266 lab=VDD}
 C {devices/lab_pin.sym} 1820 3200 0 1 {name=l1267 lab=VDD}
-T {CHGB buffer, first stage} 1890 3180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 3200 0 0 {name=MC2N W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 3170 0 1 {name=l1268 lab=CHGB}
-C {devices/lab_pin.sym} 2680 3200 0 0 {name=l1269 lab=chgb1}
-C {devices/lab_pin.sym} 2720 3230 0 1 {name=l1270 lab=VSS}
+T {local clock inverter: minimum} 1890 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 3200 0 0 {name=MVT1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 3170 0 1 {name=l1268 lab=DONE}
+C {devices/lab_pin.sym} 2680 3200 0 0 {name=l1269 lab=CLKC}
+C {devices/lab_pin.sym} 2720 3230 0 1 {name=l1270 lab=v}
 C {devices/lab_pin.sym} 2720 3200 0 1 {name=l1271 lab=VSS}
-T {CHGB driver: 17 charge switches of 2 um (~60 fF) and wire} 2790 3180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3400 0 0 {name=MC2P W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3430 0 1 {name=l1272 lab=CHGB}
-C {devices/lab_pin.sym} -20 3400 0 0 {name=l1273 lab=chgb1}
-C {devices/lab_pin.sym} 20 3370 0 1 {name=l1274 lab=VDD}
+T {VALID latch input, open while CLK is high: from DONE, so VALID rises after every MATCH} 2790 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3400 0 0 {name=MVT1P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=l1272 lab=DONE}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=l1273 lab=clkcb}
+C {devices/lab_pin.sym} 20 3370 0 1 {name=l1274 lab=v}
 C {devices/lab_pin.sym} 20 3400 0 1 {name=l1275 lab=VDD}
-T {CHGB driver: 17 charge switches of 2 um (~60 fF) and wire} 90 3380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3400 0 0 {name=MV0N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 3370 0 1 {name=l1276 lab=clkcb}
-C {devices/lab_pin.sym} 880 3400 0 0 {name=l1277 lab=CLKC}
+T {VALID latch input, open while CLK is high: from DONE, so VALID rises after every MATCH} 90 3380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3400 0 0 {name=MV1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 3370 0 1 {name=l1276 lab=vb}
+C {devices/lab_pin.sym} 880 3400 0 0 {name=l1277 lab=v}
 C {devices/lab_pin.sym} 920 3430 0 1 {name=l1278 lab=VSS}
 C {devices/lab_pin.sym} 920 3400 0 1 {name=l1279 lab=VSS}
-T {local clock inverter: minimum} 990 3380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 3400 0 0 {name=MV0P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 3430 0 1 {name=l1280 lab=clkcb}
-C {devices/lab_pin.sym} 1780 3400 0 0 {name=l1281 lab=CLKC}
+T {VALID latch: minimum} 990 3380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3400 0 0 {name=MV1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3430 0 1 {name=l1280 lab=vb}
+C {devices/lab_pin.sym} 1780 3400 0 0 {name=l1281 lab=v}
 C {devices/lab_pin.sym} 1820 3370 0 1 {name=l1282 lab=VDD}
 C {devices/lab_pin.sym} 1820 3400 0 1 {name=l1283 lab=VDD}
-T {local clock inverter: minimum} 1890 3380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 3400 0 0 {name=MVT1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 3370 0 1 {name=l1284 lab=DONE}
-C {devices/lab_pin.sym} 2680 3400 0 0 {name=l1285 lab=CLKC}
-C {devices/lab_pin.sym} 2720 3430 0 1 {name=l1286 lab=v}
+T {VALID latch: minimum} 1890 3380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 3400 0 0 {name=MV2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 3370 0 1 {name=l1284 lab=vf}
+C {devices/lab_pin.sym} 2680 3400 0 0 {name=l1285 lab=vb}
+C {devices/lab_pin.sym} 2720 3430 0 1 {name=l1286 lab=VSS}
 C {devices/lab_pin.sym} 2720 3400 0 1 {name=l1287 lab=VSS}
-T {VALID latch input, open while CLK is high: from DONE, so VALID rises after every MATCH} 2790 3380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=MVT1P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3630 0 1 {name=l1288 lab=DONE}
-C {devices/lab_pin.sym} -20 3600 0 0 {name=l1289 lab=clkcb}
-C {devices/lab_pin.sym} 20 3570 0 1 {name=l1290 lab=v}
+T {VALID keeper: minimum} 2790 3380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=MV2P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3630 0 1 {name=l1288 lab=vf}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l1289 lab=vb}
+C {devices/lab_pin.sym} 20 3570 0 1 {name=l1290 lab=VDD}
 C {devices/lab_pin.sym} 20 3600 0 1 {name=l1291 lab=VDD}
-T {VALID latch input, open while CLK is high: from DONE, so VALID rises after every MATCH} 90 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3600 0 0 {name=MV1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 3570 0 1 {name=l1292 lab=vb}
-C {devices/lab_pin.sym} 880 3600 0 0 {name=l1293 lab=v}
-C {devices/lab_pin.sym} 920 3630 0 1 {name=l1294 lab=VSS}
+T {VALID keeper: minimum} 90 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3600 0 0 {name=MVT2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 3570 0 1 {name=l1292 lab=vf}
+C {devices/lab_pin.sym} 880 3600 0 0 {name=l1293 lab=clkcb}
+C {devices/lab_pin.sym} 920 3630 0 1 {name=l1294 lab=v}
 C {devices/lab_pin.sym} 920 3600 0 1 {name=l1295 lab=VSS}
-T {VALID latch: minimum} 990 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 3600 0 0 {name=MV1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 3630 0 1 {name=l1296 lab=vb}
-C {devices/lab_pin.sym} 1780 3600 0 0 {name=l1297 lab=v}
-C {devices/lab_pin.sym} 1820 3570 0 1 {name=l1298 lab=VDD}
+T {VALID keeper gate, closed while CLK is low} 990 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3600 0 0 {name=MVT2P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3630 0 1 {name=l1296 lab=vf}
+C {devices/lab_pin.sym} 1780 3600 0 0 {name=l1297 lab=CLKC}
+C {devices/lab_pin.sym} 1820 3570 0 1 {name=l1298 lab=v}
 C {devices/lab_pin.sym} 1820 3600 0 1 {name=l1299 lab=VDD}
-T {VALID latch: minimum} 1890 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 3600 0 0 {name=MV2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 3570 0 1 {name=l1300 lab=vf}
+T {VALID keeper gate, closed while CLK is low} 1890 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 3600 0 0 {name=MV3N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 3570 0 1 {name=l1300 lab=VALID}
 C {devices/lab_pin.sym} 2680 3600 0 0 {name=l1301 lab=vb}
 C {devices/lab_pin.sym} 2720 3630 0 1 {name=l1302 lab=VSS}
 C {devices/lab_pin.sym} 2720 3600 0 1 {name=l1303 lab=VSS}
-T {VALID keeper: minimum} 2790 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3800 0 0 {name=MV2P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3830 0 1 {name=l1304 lab=vf}
+T {VALID output: drives ~10 fF and a gate} 2790 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3800 0 0 {name=MV3P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3830 0 1 {name=l1304 lab=VALID}
 C {devices/lab_pin.sym} -20 3800 0 0 {name=l1305 lab=vb}
 C {devices/lab_pin.sym} 20 3770 0 1 {name=l1306 lab=VDD}
 C {devices/lab_pin.sym} 20 3800 0 1 {name=l1307 lab=VDD}
-T {VALID keeper: minimum} 90 3780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3800 0 0 {name=MVT2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 3770 0 1 {name=l1308 lab=vf}
-C {devices/lab_pin.sym} 880 3800 0 0 {name=l1309 lab=clkcb}
-C {devices/lab_pin.sym} 920 3830 0 1 {name=l1310 lab=v}
-C {devices/lab_pin.sym} 920 3800 0 1 {name=l1311 lab=VSS}
-T {VALID keeper gate, closed while CLK is low} 990 3780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 3800 0 0 {name=MVT2P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 3830 0 1 {name=l1312 lab=vf}
-C {devices/lab_pin.sym} 1780 3800 0 0 {name=l1313 lab=CLKC}
-C {devices/lab_pin.sym} 1820 3770 0 1 {name=l1314 lab=v}
-C {devices/lab_pin.sym} 1820 3800 0 1 {name=l1315 lab=VDD}
-T {VALID keeper gate, closed while CLK is low} 1890 3780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 3800 0 0 {name=MV3N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 3770 0 1 {name=l1316 lab=VALID}
-C {devices/lab_pin.sym} 2680 3800 0 0 {name=l1317 lab=vb}
-C {devices/lab_pin.sym} 2720 3830 0 1 {name=l1318 lab=VSS}
-C {devices/lab_pin.sym} 2720 3800 0 1 {name=l1319 lab=VSS}
-T {VALID output: drives ~10 fF and a gate} 2790 3780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 4000 0 0 {name=MV3P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 4030 0 1 {name=l1320 lab=VALID}
-C {devices/lab_pin.sym} -20 4000 0 0 {name=l1321 lab=vb}
-C {devices/lab_pin.sym} 20 3970 0 1 {name=l1322 lab=VDD}
-C {devices/lab_pin.sym} 20 4000 0 1 {name=l1323 lab=VDD}
-T {VALID output: drives ~10 fF and a gate} 90 3980 0 0 0.2 0.2 {}
+T {VALID output: drives ~10 fF and a gate} 90 3780 0 0 0.2 0.2 {}

@@ -92,7 +92,10 @@ named `dev_*` were design-time decks outside the project's benches.
    ff_hot, wrote and read back the same table without an error. Cause inferred
    from the pattern of errors and the gate count; not yet confirmed by a
    simulation of the latch nodes. Fix to make: WDG = NOR2(CLK, NAND2(WE, PDB)),
-   one gate from the pin, as KG (made after that run; see the README for the run that checks it).
+   one gate from the pin, as KG. Tried together with the change of entry 20 in a
+   second CI run (2026-12-23 00:40): the pattern got worse (102 wrong bits at tt,
+   66 at ff_hot, several searches reading all 16 words as matches); both changes
+   were reverted, and the cause of that is not found yet. Still to mend.
 
 20. **MATCH flops sample the sense latch with no set-up margin at ss_cold.** (margin,
    ss_cold, 30 samples, CI run of 2026-12-22) In most samples one to three words
@@ -100,8 +103,8 @@ named `dev_*` were design-time decks outside the project's benches.
    at the strobe; only misses, never false matches. SAMPLE comes four long-channel
    stages after STROBE, while the fired latch, its buffer and the NOR take about as
    long: the flop sees DM still at its reset value when mismatch slows a word's
-   path. The nominal run at ss_cold passed. Fix (after that run): SAMPLE six long-channel stages after
-   STROBE instead of four, and a 3 um latch tail instead of 2 um.
+   path (inferred from the misses; not yet seen in a waveform). The nominal run at ss_cold passed. Tried: SAMPLE six long-channel stages after STROBE instead of four,
+   and a 3 um latch tail; reverted with entry 19's change (see there). Still to mend.
 
 ## Energy (search_pattern, tt, schematic)
 
