@@ -31,11 +31,27 @@ switched by MLSO, decides ML2 against VREF. Every decision is taken at the strob
 
 ## Results
 
-Limits are the specification's ("tenon-match: specification", binding rows); every
-figure below is from the **schematic** (leaf schematics with junction areas and
-estimated wire loads; nothing is drawn or extracted yet), run with
-`signoff sim signoff/tenon_match.toml BENCH --corner C` on 2026-12-22 unless the
-CI run is named. RESULTS_TABLE
+Limits are the specification's ("tenon-match: specification", binding rows). Every
+figure is from the **schematic**: leaf schematics with junction areas and estimated
+wire loads; nothing is drawn or extracted yet. They come from the CI run of
+2026-12-22 23:49 (`.ci/run` on a clean clone with an empty HOME, `signoff run`
+whole); the design files of this commit are the ones that run simulated.
+
+| row (specification) | limit | figure | corners | state |
+|---|---|---|---|---|
+| 1 function (function_typical, function) | 0 wrong bits | tt 28, ss_cold 32, sf_cold 63, ff_hot 0, fs_hot 0 | all five | **missed**: write-data latch hold race (docs/design-notes.md, 19) |
+| 2 search delay, searchline edge to outputs valid, 1.62 V | <= 8 ns | tt 5.75, ss_cold 7.20, ff_hot 4.90, sf_cold 6.26, fs_hot 6.05 | all five | met (not yet extracted) |
+| 3 energy a search, 40 MHz pattern | <= 4 pJ | 6.14 (tt); ff_hot 8.94, fs_hot 8.37 | tt | **missed** |
+| stretch: energy | <= 2 pJ | 6.14 | tt | missed (gates nothing) |
+| 4 standby current, PD, bias gated off | <= 10 uA | 8.10 | ff_hot | met |
+| 4 standby retention | 0 wrong bits | 0 | ff_hot | met |
+| 5 wake, release to first correct search | <= 150 ns | tt 15.7, ss_cold 17.4, ff_hot 15.1, sf_cold 16.5, fs_hot 15.7 | all five | met |
+| 6 margin at the strobe, 30 mismatch samples | >= 60 mV | ff_hot 715 to 908; ss_cold 728 to 816 where decided right, 0 printed in 8 of 30 samples (a wrong latched MATCH) | ss_cold, ff_hot | **missed** at ss_cold (docs/design-notes.md, 20) |
+| margin_decisions (the project's own row) | 0 wrong bits | ff_hot 0; ss_cold 1 to 5 in 23 of 30 samples | ss_cold, ff_hot | **missed** at ss_cold |
+| 7 model delay against transistors | <= 15 % | no model yet | | not built |
+| logic bench, reset, flow slack and routing | | no sequencer yet | | not built |
+
+Every unmet row and every part not built yet is in `signoff/pending`, with its figure.
 
 The sign-off is the `signoff` command: `make check` runs it on every configuration
 in `signoff/`. **Only a last line of `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN`
@@ -89,4 +105,9 @@ the expected match vectors.
 
 ## CI time
 
-CI_TIME
+`.ci/run` took 51 minutes on this 8-core machine (2026-12-22 23:49 to 00:40): the
+spec check 46 minutes at `-j 4`, the planted fault 2 minutes. That is over the
+30-minute aim. The whole-core benches (search pattern at five corners, standby) take
+20 to 25 minutes each, 14 of them in ngspice's expansion of the kit's devices, and
+hold ~5 GB each, so no more than four run at once; the margin row's 60 samples of the
+compare-only core take ~3 minutes each.
