@@ -9,8 +9,8 @@ nothing here is extracted yet.
 | finding | what guards it | state |
 |---|---|---|
 | R1 MATCH of a word cut in segment 1 | mlsa2: the sense latch fires only when MLSO is set, and MATCH = MLSO AND (ML2 > VREF) is taken at SAMPLE; the search pattern cuts 15 of 16 words in segment 1 in most searches (`search_pattern`, `errors`) | built; figure in the README table |
-| R2 dummy lead against mismatch | dummy_sense: a linear MIM lead (2 x 2 um) on the dummy ML1; the `margin` row's 30 samples hold the dummy in every draw | built; the 300-sample make target is not written yet |
-| R3 write inputs not held | in_latch on WE, WADDR, SEARCH (closed one gate after CLK); data latches in bl_driver on WDG; key latches on KG, one gate from CLK; the pattern changes every input 0.2 ns after the CLK rise (`search_pattern`); `write_col` writes consecutive words with the same timing | built |
+| R2 dummy lead against mismatch | dummy_sense: a linear MIM lead (2 x 2 um) on the dummy ML1; the `margin` row's 30 samples hold the dummy in every draw | built; the `margin` row misses at ss_cold for another cause (design notes, 20); the 300-sample make target is not written yet |
+| R3 write inputs not held | in_latch on WE, WADDR, SEARCH (closed one gate after CLK); data latches in bl_driver on WDG; key latches on KG, one gate from CLK; the pattern changes every input 0.2 ns after the CLK rise (`search_pattern`); `write_col` writes consecutive words with the same timing | built; **not yet shown**: the write-data latches close three gates behind CLK and the pattern misses at tt, ss_cold and sf_cold (design notes, 19) |
 | R4 EVAL while old-key stacks conduct | the key latches move the searchlines in the low phase, while the match lines are held in reset; EVAL waits for sl_replica, a line that falls at every search's CLK rise through a like driver, with a cell stack on its far end; the pattern has a complementary key pair back to back | built |
 | R5 tail switching kicks VREF | a 1.5 pF MIM on VREF inside bias_mirror; `margin` searches with every word surviving segment 1, so all 17 amplifiers fire on VREF together, and also checks the latched MATCH of every word (`margin_decisions`) | built |
 | R6 power-down cuts a write; early requests | PD changes only at a CLK fall (the benches drive it so); `standby` enters power-down at the fall of the last write and checks retention after wake; READY gating of WE and SEARCH is in the sequencer | sequencer not built yet |
