@@ -39,7 +39,7 @@ check: netlists generated test
 	@for c in $(CONFIGS); do signoff run $$c -j $(JOBS) || exit 1; done
 	@echo "--- signoff/pending"; cat signoff/pending
 
-# The typical search pattern on transistors (~35 minutes), its table and its match vectors.
+# The typical search pattern on transistors (~20 minutes), its table and its match vectors.
 demo: netlists
 	signoff sim signoff/tenon_match.toml search_pattern --corner tt
 	$(PYTHON) tools/pattern.py --show

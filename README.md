@@ -67,7 +67,7 @@ part of this repository).
     make check          # the test command: netlists, generated files, pytest, signoff run
 
 `make` builds the leaf netlists into `build/spice`; `make demo` runs the typical
-search pattern on transistors (about 35 minutes) and prints the table, the 32 keys and
+search pattern on transistors (about 20 minutes) and prints the table, the 32 keys and
 the expected match vectors.
 
 ## Layout of the repository
