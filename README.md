@@ -110,4 +110,6 @@ spec check 46 minutes at `-j 4`, the planted fault 2 minutes. That is over the
 30-minute aim. The whole-core benches (search pattern at five corners, standby) take
 20 to 25 minutes each, 14 of them in ngspice's expansion of the kit's devices, and
 hold ~5 GB each, so no more than four run at once; the margin row's 60 samples of the
-compare-only core take ~3 minutes each.
+compare-only core take ~3 minutes each. A later clean-clone `.ci/run` on the final design
+files and pending list (commit 0ae0645, 2026-12-23 01:06) ended `SIGNOFF OPEN` in 55 minutes, with
+the same search-pattern figures.
