@@ -10,8 +10,11 @@
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 .include $ROOT/benches/search_pattern.stim
-* bias current sunk from the IBIAS pin by the chip's bias generator, 4 uA
-iib ibias 0 4u
+* bias: the chip's generator sinks 4 uA (nominal) from the IBIAS pin through an NMOS mirror (kit devices,
+* L = 1, ~0.1 V of compliance) fed by the bench's reference
+iref 0 nref 4u
+xnref nref nref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnsnk ibias nref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * VREF from the chip's reference, 0.1 V through 2 kOhm
 vref vref_s 0 0.1
 rref vref_s vref 2k
@@ -78,8 +81,6 @@ xlpvalid lovalid valid vload vload sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 nf=1
 clvalid valid 0 10f
 
 * ---- measure
-* whole-core runs cost ~0.25 s a time point: a looser relative tolerance (kit default 1e-3) saves points
-.options reltol=2e-3
 .tran 2n 1270n
 .save v(vdd) i(vdd) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 .control

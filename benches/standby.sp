@@ -79,8 +79,6 @@ xlpvalid lovalid valid vload vload sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 nf=1
 clvalid valid 0 10f
 
 * ---- measure
-* whole-core runs cost ~0.25 s a time point: a looser relative tolerance (kit default 1e-3) saves points
-.options reltol=2e-3
 .tran 2n 795n
 .save v(vdd) i(vdd) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 .control

@@ -1,6 +1,8 @@
 * wake: from the release of power-down (PD falls at a CLK fall, the bias current comes back with it) to
 * the strobe of the first correct search, with every later search correct (tools/wake_post.py), compare-only
 * core. PD is high from the start (the bias gated off), released at 107.5 ns; a search every cycle from 120 ns.
+* Run twice, at both ends of the datasheet's bias range (3.2 and 4.8 uA, design review F4): wake_lo.dat and
+* wake_hi.dat; wake_ns is the later of the two.
 .include $ROOT/spice/tcam_word_cmp.spice
 .include $ROOT/spice/tcam_dummy_word.spice
 .include $ROOT/spice/tcam_array_cmp.spice
@@ -80,10 +82,15 @@ clvalid valid 0 10f
 .save v(vdd) v(pd) v(xcore.strobe) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 .control
 set num_threads=1
-run
-
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(vdd) v(pd) v(xcore.strobe) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
+alterparam ibias=3.2u
+reset
+run
+wrdata wake_lo.dat v(vdd) v(pd) v(xcore.strobe) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
+alterparam ibias=4.8u
+reset
+run
+wrdata wake_hi.dat v(vdd) v(pd) v(xcore.strobe) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 .endc
 .end

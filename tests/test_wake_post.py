@@ -115,13 +115,14 @@ def test_last_pd_fall_and_first_strobe_rise(name, kw):
     assert wake_post.wake(d, e)[0] == pytest.approx(58.50, abs=0.01)
 
 
-def run_main(monkeypatch, tmp_path, data, expect):
-    """main() in a project root of its own: benches/wake.expect and $SIGNOFF_DIR/wake.dat copied from
-    the case's files (None: left out)."""
+def run_main(monkeypatch, tmp_path, data, expect, data_hi="same"):
+    """main() in a project root of its own: benches/wake.expect, $SIGNOFF_DIR/wake_lo.dat and wake_hi.dat
+    copied from the case's files (data_hi "same": the low end's file for both; None: left out)."""
     (tmp_path / "benches").mkdir()
     (tmp_path / "run").mkdir()
-    if data is not None:
-        shutil.copy(data, tmp_path / "run" / "wake.dat")
+    for end, src in (("lo", data), ("hi", data if data_hi == "same" else data_hi)):
+        if src is not None:
+            shutil.copy(src, tmp_path / "run" / f"wake_{end}.dat")
     if expect is not None:
         shutil.copy(expect, tmp_path / "benches" / "wake.expect")
     monkeypatch.chdir(tmp_path)
@@ -134,7 +135,26 @@ def test_main_prints_the_figures(monkeypatch, tmp_path, capsys):
     got[4], got[5] = 0x0000, 0xFFFF
     d, e = case("known", got)
     assert run_main(monkeypatch, tmp_path, d, e) == 0
-    assert capsys.readouterr().out.splitlines() == ["wake_ns = 58.500", "wake_errors = 20"]
+    assert capsys.readouterr().out.splitlines() == [
+        "wake_lo_ns = 58.500", "wake_lo_errors = 20", "wake_hi_ns = 58.500", "wake_hi_errors = 20",
+        "wake_ns = 58.500", "wake_errors = 20"]
+
+
+@pytest.mark.parametrize("later", ["lo", "hi"])
+def test_main_takes_the_later_end(later, monkeypatch, tmp_path, capsys):
+    """Two runs of unequal wake (cycle 4 right in one, wrong in the other): the later is printed, in
+    both orders."""
+    fast, slow = dict(CYCLES), dict(CYCLES)
+    slow[4] = wrong(slow[4])
+    f, e = case("end_fast", fast)
+    s_, _ = case("end_slow", slow)
+    lo, hi = (s_, f) if later == "lo" else (f, s_)
+    assert run_main(monkeypatch, tmp_path, lo, e, data_hi=hi) == 0
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    assert float(out[f"wake_{later}_ns"]) == pytest.approx(33.20, abs=0.01)    # cycle 5's strobe
+    assert float(out["wake_ns"]) == pytest.approx(33.20, abs=0.01)
+    assert float(out[f"wake_{'hi' if later == 'lo' else 'lo'}_ns"]) == pytest.approx(7.90, abs=0.01)
+    assert out["wake_errors"] == "16"
 
 
 def test_main_in_the_project_root_with_the_committed_pattern(monkeypatch, tmp_path, capsys):
@@ -147,12 +167,13 @@ def test_main_in_the_project_root_with_the_committed_pattern(monkeypatch, tmp_pa
     got[cycles[0][0]] = wrong(cycles[0][1])
     release = t_k(cycles[0][0]) - 1.65 * NS
     write_wrdata("wake_committed_pattern.dat", macro(cycles, got, release=release))
-    shutil.copy(CASES / "wake_committed_pattern.dat", tmp_path / "wake.dat")
+    for end in wake_post.ENDS:
+        shutil.copy(CASES / "wake_committed_pattern.dat", tmp_path / f"wake_{end}.dat")
     monkeypatch.chdir(ROOT)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert wake_post.main() == 0
     want = (strobe(cycles[1][0]) - release) / NS
-    ns, n = (ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    ns, n = (ln.split(" = ") for ln in capsys.readouterr().out.splitlines()[-2:])
     assert ns[0] == "wake_ns" and float(ns[1]) == pytest.approx(want, abs=0.01)
     assert n == ["wake_errors", "16"]
 
@@ -184,7 +205,7 @@ def bad(case_):
         d.write_text(d.read_text().replace("1.80000000e+00", "1.8O", 1))
     if case_ == "garbled expect":
         e.write_text(e.read_text().replace("0x2499", "", 1))
-    if case_ == "missing data file":
+    if case_ in ("missing data file", "missing high-end data file"):
         d = None
     if case_ == "missing expect file":
         e = None
@@ -193,13 +214,16 @@ def bad(case_):
 
 @pytest.mark.parametrize("case_", [
     "no PD fall", "last search wrong", "no strobe in the first right search", "strobe before the release",
-    "missing data file", "missing expect file", "truncated last row", "data end before the last cycle's end",
+    "missing data file", "missing high-end data file", "missing expect file", "truncated last row", "data end before the last cycle's end",
     "non-numeric value", "garbled expect", "missing column v(pd)", "missing column strobe",
     "missing column v(vdd)", "missing column v(valid)", "missing column v(match9)",
 ])
 def test_bad_input_fails(case_, monkeypatch, tmp_path, capsys):
     d, e = bad(case_)
-    assert run_main(monkeypatch, tmp_path, d, e) == 1, case_
+    if case_ == "missing high-end data file":      # the low end's run is there and right
+        assert run_main(monkeypatch, tmp_path, case("end_fast", dict(CYCLES))[0], e, data_hi=None) == 1
+    else:
+        assert run_main(monkeypatch, tmp_path, d, e) == 1, case_
     out = capsys.readouterr()
     assert "wake_ns" not in out.out and out.out == "" and "not measured" in out.err, case_
 

@@ -12,7 +12,11 @@ input through 200 ohm), with two additions:
   key as late as the datasheet's setup time allows, so the searchline edge it
   measures from is the latest one; SEARCH keeps the usual schedule);
 - pd: per cycle, the PD level from that cycle's CLK fall on (PD changes only
-  at a CLK fall); the bench's bias current is gated with PD (ibias.pwl).
+  at a CLK fall); the bench's bias current is gated with PD;
+- ibias: the bias current, sunk from the IBIAS pin by the chip's generator, here
+  an NMOS mirror (kit devices) fed by the bench's reference current, gated with PD.
+  The datasheet's range is 4 uA +/-20 % (3.2 to 4.8 uA); search_delay runs at
+  its low end (design review F4), wake at both ends (the deck alters .param ibias).
 The compare-only table is tools/mkcore.py's CMP_TABLE; the standby table is
 tools/pattern.py's TABLE.
 """
@@ -22,7 +26,11 @@ import pattern as P
 from mkcore import CMP_KEY, CMP_TABLE
 
 OUT = Path(__file__).resolve().parent.parent / "benches"
-IBIAS_UA = 4.0
+IBIAS_UA = 4.0                 # nominal bias current
+IBIAS_LOW_UA, IBIAS_HIGH_UA = 3.2, 4.8   # the datasheet's range, +/-20 % of nominal
+# the generator's output mirror: two kit NMOS, L = 1 for a flat output, W = 2 keeps ~0.1 V of compliance
+SINK = ("xnref nref nref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+        "xnsnk ibias nref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n")
 
 
 def flip(key, bit):
@@ -36,7 +44,20 @@ def search(key, kmask=P.Z):
     return dict(kind="search", key=key, kmask=kmask)
 
 
-def stim(name, cyc, pd=None, setup_ns=None, note=""):
+def bias(pd, falls, ibias_ua):
+    """The bench's bias current: a reference gated with PD into the generator's NMOS mirror."""
+    pts, prev = [f"0 {0 if pd[0] else 1}"], pd[0]
+    for a, b in zip(falls, pd):
+        if b != prev:
+            pts += [f"{a:g}n {0 if prev else 1}", f"{a + P.EDGE_NS:g}n {0 if b else 1}"]
+            prev = b
+    return (f".param ibias={ibias_ua:g}u\n"
+            f"* bias: the chip's generator sinks ibias from the IBIAS pin through an NMOS mirror; the reference is\n"
+            f"* gated off while PD is high (the PWL is the share of ibias)\n"
+            f"Bref 0 nref I = {{ibias}} * v(ibias_on)\nVbon ibias_on 0 PWL({' '.join(pts)})\n" + SINK)
+
+
+def stim(name, cyc, pd=None, setup_ns=None, note="", ibias_ua=IBIAS_UA):
     """Stimulus text: CLK, every input net, PD and the gated bias current."""
     n = len(cyc)
     t = [P.T0_NS + P.PERIOD_NS * k for k in range(n)]
@@ -58,13 +79,7 @@ def stim(name, cyc, pd=None, setup_ns=None, note=""):
     # PD takes cycle k's level at the CLK fall before cycle k+1 (cycle 0's from t = 1 ns)
     pdv = [pd[0]] + pd[:-1]
     out.append(P.pwl("pd", pdv, falls))
-    # bias current: the chip's generator, gated off while PD is high
-    pts, prev = [f"0 {0 if pd[0] else IBIAS_UA}u"], pd[0]
-    for a, b in zip(falls, pdv):
-        if b != prev:
-            pts += [f"{a:g}n {0 if prev else IBIAS_UA}u", f"{a + P.EDGE_NS:g}n {0 if b else IBIAS_UA}u"]
-            prev = b
-    out.append(f"Iib ibias 0 PWL({' '.join(pts)})\n")
+    out.append(bias(pdv, falls, ibias_ua))
     return "".join(out)
 
 
@@ -89,7 +104,8 @@ BENCHES = {
     # search_delay: from a cut-in-segment-1 state to a full match and to a single mismatch,
     # the key presented 0.5 ns (the datasheet's setup) before the CLK rise
     "search_delay": dict(table=CMP_TABLE, cyc=[IDLE, search(KN), search(K0), search(K1), search(KN)],
-                         setup_ns=0.5, note="KEY and KMASK change 0.5 ns before their CLK rise."),
+                         setup_ns=0.5, ibias_ua=IBIAS_LOW_UA,
+                         note="KEY and KMASK change 0.5 ns before their CLK rise; IBIAS at the low end."),
     # margin: the same sample searches K0 (word 0 full match) then K1 (word 0 single ML2 mismatch)
     "margin": dict(table=CMP_TABLE, cyc=[IDLE, search(K0), search(K1)]),
     # wake: power-down with the bias gated off, release at the fall of cycle 3, then a search every cycle
@@ -106,7 +122,8 @@ BENCHES = {
 
 def main():
     for name, b in BENCHES.items():
-        (OUT / f"{name}.stim").write_text(stim(name, b["cyc"], b.get("pd"), b.get("setup_ns"), b.get("note", "")))
+        (OUT / f"{name}.stim").write_text(stim(name, b["cyc"], b.get("pd"), b.get("setup_ns"), b.get("note", ""),
+                                               b.get("ibias_ua", IBIAS_UA)))
         (OUT / f"{name}.expect").write_text(expect(name, b["table"], b["cyc"]))
 
 

@@ -9,9 +9,13 @@ the estimate beside it (the leaf cells are drawn later; then these go).
 Bit j of a word sits in column j; bits 15..10 are segment 1 (ML1), bits 9..0
 segment 2 (ML2). Stored digit encoding (A, B): 1 = (1, 0), 0 = (0, 1), X = (0, 0).
 
-    mkcore.py            writes spice/*.spice
+    mkcore.py              writes spice/*.spice
+    mkcore.py --split DIR  writes DIR/tcam_{word,dummy_word,array,core}_split.spice: the whole core with each
+                           block group on its own supply port (VDD_SL, VDD_SENSE, VDD_TIM, VDD_BIAS, VDD_WR),
+                           for the energy_breakdown bench; build products, not committed
 """
 import os
+import sys
 
 W, B, SEG1 = 16, 16, range(15, 9, -1)
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -51,13 +55,13 @@ def bits(prefix, rng=range(B - 1, -1, -1)):
 def word_ports():
     return ("VDD VSS WCLK D0 D1 D2 D3 PD " + " ".join(
         f"{bits(p)}" for p in ("SL", "SLB", "BLA", "BLAB", "BLB", "BLBB"))
-        + " VBP VREF RUN MLRST CHGB STROBE SAMPLE MATCH")
+        + " VBP VREF RUN MLRST CHGB STROBE MATCH")
 
 
 def sense(lines):
     lines += [
         "xs1 VDD VSS VBP CHGB RUN MLRST ML1 MLSO MLSOB mlsa1",
-        "xs2 VDD VSS VREF MLRST MLSO MLSOB STROBE SAMPLE ML1 ML2 MATCH mlsa2",
+        "xs2 VDD VSS VREF MLRST MLSO STROBE STROBE MLSOB ML1 ML2 MATCH mlsa2",
         f"cml1 ML1 VSS {C_ML1}f   $ ML1 wire, estimated: 6 cells x 4.6 um of metal 1",
         f"cml2 ML2 VSS {C_ML2}f   $ ML2 wire, estimated: 10 cells x 4.6 um of metal 1",
     ]
@@ -68,7 +72,7 @@ def word(cmp=False):
     if cmp:
         L = head("tcam_word_cmp: a word of compare stacks only, its stored digits as ports (A, B per bit)")
         L += [f".subckt tcam_word_cmp VDD VSS {bits('SL')} {bits('SLB')} {bits('A')} {bits('B')} "
-              "VBP VREF RUN MLRST CHGB STROBE SAMPLE MATCH"]
+              "VBP VREF RUN MLRST CHGB STROBE MATCH"]
     else:
         L = head("tcam_word: 16 ternary cells, 6 on ML1 and 10 on ML2, their wordline driver and sense path")
         L += [f".subckt tcam_word {word_ports()}"]
@@ -84,12 +88,16 @@ def word(cmp=False):
 
 
 def dummy_word():
-    L = head("tcam_dummy_word: 16 all-X cells (compare stacks, data gates at VSS) and the dummy sensor")
-    L += [f".subckt tcam_dummy_word VDD VSS {bits('SL')} {bits('SLB')} VBP CHGB RUN MLRST DML2 STOP STOPB"]
+    L = head("tcam_dummy_word: 16 all-X cells (compare stacks, data gates at VSS), the dummy sensor and\n"
+             "* the dummy's second-segment sense, the words' own mlsa2 (MLSO = STOP), whose captured decision DQ\n"
+             "* times the end of the search; its capture is cleared between searches (MLRST and EVALB)")
+    L += [f".subckt tcam_dummy_word VDD VSS {bits('SL')} {bits('SLB')} VBP VREF CHGB RUN MLRST STROBE EVALB "
+          "DML2 STOP STOPB DQ"]
     for j in range(B - 1, -1, -1):
         ml = "DML1" if j in SEG1 else "DML2"
         L.append(f"xc{j} VSS VSS VSS SL{j} SLB{j} {ml} tcam_cmp_cell")
-    L += ["xds VDD VSS VBP CHGB RUN MLRST DML1 DML2 STOP STOPB dummy_sense",
+    L += ["xds VDD VSS VBP CHGB RUN MLRST DML1 STOP STOPB dummy_sense",
+          "xs2 VDD VSS VREF MLRST STOP STROBE MLRST EVALB DML1 DML2 DQ mlsa2",
           f"cml1 DML1 VSS {C_ML1}f   $ as a word's ML1 wire",
           f"cml2 DML2 VSS {C_ML2}f   $ as a word's ML2 wire",
           ".ends tcam_dummy_word", ""]
@@ -99,11 +107,11 @@ def dummy_word():
 def array_ports():
     return ("VDD VSS WCLK PD " + bits("AQ", range(3, -1, -1)) + " " + bits("AQB", range(3, -1, -1)) + " "
             + " ".join(bits(p) for p in ("SL", "SLB", "BLA", "BLAB", "BLB", "BLBB"))
-            + " VBP VREF RUN MLRST CHGB STROBE SAMPLE DML2 STOP STOPB " + bits("MATCH", range(W - 1, -1, -1)))
+            + " VBP VREF RUN MLRST CHGB STROBE EVALB DML2 STOP STOPB DQ " + bits("MATCH", range(W - 1, -1, -1)))
 
 
 def control_loads(L):
-    for net in ("VBP", "VREF", "RUN", "MLRST", "CHGB", "STROBE", "SAMPLE"):
+    for net in ("VBP", "VREF", "RUN", "MLRST", "CHGB", "STROBE"):
         L.append(f"c{net.lower()} {net} VSS {C_CTL}f   $ {net} along the sense column, estimated")
 
 
@@ -113,8 +121,9 @@ def array():
     for w in range(W):
         d = " ".join((f"AQ{k}" if (w >> k) & 1 else f"AQB{k}") for k in range(4))
         L.append(f"xw{w} VDD VSS WCLK {d} PD " + " ".join(bits(p) for p in ("SL", "SLB", "BLA", "BLAB", "BLB", "BLBB"))
-                 + f" VBP VREF RUN MLRST CHGB STROBE SAMPLE MATCH{w} tcam_word")
-    L.append(f"xdw VDD VSS {bits('SL')} {bits('SLB')} VBP CHGB RUN MLRST DML2 STOP STOPB tcam_dummy_word")
+                 + f" VBP VREF RUN MLRST CHGB STROBE MATCH{w} tcam_word")
+    L.append(f"xdw VDD VSS {bits('SL')} {bits('SLB')} VBP VREF CHGB RUN MLRST STROBE EVALB DML2 STOP STOPB DQ "
+             "tcam_dummy_word")
     for j in range(B):
         L += [f"csl{j} SL{j} VSS {C_SL}f   $ searchline wire, estimated", f"cslb{j} SLB{j} VSS {C_SL}f",
               f"cbla{j} BLA{j} VSS {C_BL}f   $ bitline wire, estimated", f"cblab{j} BLAB{j} VSS {C_BL}f",
@@ -137,8 +146,9 @@ def array_cmp():
         ab = [digit_ab(val[B - 1 - j]) for j in range(B - 1, -1, -1)]
         a = " ".join(x[0] for x in ab)
         b = " ".join(x[1] for x in ab)
-        L.append(f"xw{w} VDD VSS {bits('SL')} {bits('SLB')} {a} {b} VBP VREF RUN MLRST CHGB STROBE SAMPLE MATCH{w} tcam_word_cmp")
-    L.append(f"xdw VDD VSS {bits('SL')} {bits('SLB')} VBP CHGB RUN MLRST DML2 STOP STOPB tcam_dummy_word")
+        L.append(f"xw{w} VDD VSS {bits('SL')} {bits('SLB')} {a} {b} VBP VREF RUN MLRST CHGB STROBE MATCH{w} tcam_word_cmp")
+    L.append(f"xdw VDD VSS {bits('SL')} {bits('SLB')} VBP VREF CHGB RUN MLRST STROBE EVALB DML2 STOP STOPB DQ "
+             "tcam_dummy_word")
     for j in range(B):
         L += [f"csl{j} SL{j} VSS {C_SL}f   $ searchline wire, estimated", f"cslb{j} SLB{j} VSS {C_SL}f"]
     control_loads(L)
@@ -164,21 +174,96 @@ def core(cmp=False):
           "xlsr VDD VSS SEARCH CLKB SRL SRLB in_latch"]
     if not cmp:
         L += [f"xla{k} VDD VSS WADDR{k} CLKB AQ{k} AQB{k} in_latch" for k in range(4)]
-    L += ["xcg VDD VSS CLK PD WE SEARCH WEL WELB SRL PDB CLKB CLKC CLKS WCLK WDG KG clk_gate"]
-    L += [f"xsd{j} VDD VSS KG PDB KEY{j} KMASK{j} SL{j} SLB{j} sl_driver" for j in range(B)]
+    L += ["xcg VDD VSS CLK PD WE SEARCH WEL WELB SRL PDB CLKB CLKC CLKS WCLK WDG KG KGB clk_gate"]
+    L += [f"xsd{j} VDD VSS KG KGB PDB KEY{j} KMASK{j} SL{j} SLB{j} sl_driver" for j in range(B)]
     if not cmp:
         L += [f"xbd{j} VDD VSS WDG WCLK WD{j} WX{j} BLA{j} BLAB{j} BLB{j} BLBB{j} bl_driver" for j in range(B)]
     L += ["xrep VDD VSS CLKS PDB REPSL EVAL sl_replica",
           f"crepsl REPSL VSS {C_SL}f   $ replica searchline wire: as a real searchline",
-          "xsg VDD VSS VBP VREF CLKC EVAL STOP STOPB DML2 RUN MLRST CHGB STROBE SAMPLE VALID strobe_gen",
+          "xsg VDD VSS VBP VREF CLKC EVAL STOP STOPB DML2 DQ RUN MLRST CHGB STROBE EVALB VALID strobe_gen",
           "xbias VDD VSS IBIAS VREF PD VBP bias_mirror",
           f"xarr {array_ports()} tcam_array".replace("VDD VSS WCLK PD", "VDD VSS WCLK PD", 1),
           f"ckg KG VSS {C_CTL}f   $ KG across 16 columns, estimated",
+          f"ckgb KGB VSS {C_CTL}f   $ KGB across 16 columns, estimated",
           f"cwclk WCLK VSS {C_CTL}f   $ WCLK across columns and rows, estimated",
           f"cwdg WDG VSS {C_CTL}f   $ WDG across 16 columns, estimated",
           f"cpdb PDB VSS {C_CTL}f   $ PDB across 16 columns, estimated",
           ".ends tcam_core", ""]
     return L
+
+
+# Split-supply view (energy_breakdown bench): each leaf's VDD pin goes to its group's supply net, so that
+# the bench can feed every group through its own 0 V source. Groups in port order; VSS stays common.
+SUPPLY_GROUPS = ("VDD_SL", "VDD_SENSE", "VDD_TIM", "VDD_BIAS", "VDD_WR")
+SUPPLY_OF = {
+    "sl_driver": "VDD_SL",                                                     # the key path, 16 searchlines
+    "mlsa1": "VDD_SENSE", "mlsa2": "VDD_SENSE", "dummy_sense": "VDD_SENSE",    # words' and dummy's sense
+    "strobe_gen": "VDD_TIM", "sl_replica": "VDD_TIM", "clk_gate": "VDD_TIM", "in_latch": "VDD_TIM",
+    "bias_mirror": "VDD_BIAS",
+    "bl_driver": "VDD_WR", "wl_driver": "VDD_WR", "tcam_cell": "VDD_WR",        # write path, cells' storage
+}
+NO_SUPPLY = {"tcam_cmp_cell"}   # leaves without a VDD pin
+SPLIT_LEVELS = (("tcam_word", word), ("tcam_dummy_word", dummy_word), ("tcam_array", array), ("tcam_core", core))
+
+
+def split_supply(lines, level_groups):
+    """A level's lines with every VDD pin on its group's net: leaves per SUPPLY_OF, the levels below per
+    level_groups (their group ports, in SUPPLY_GROUPS order). Levels are renamed NAME_split. Returns the
+    lines and the groups this level uses. ValueError if a VDD is left that no rule places."""
+    out, used, name = [], set(), None
+    for ln in lines:
+        f = ln.split()
+        if not f or ln.startswith("*"):
+            out.append(ln)
+        elif f[0] == ".subckt":
+            name = f[1]
+            out.append(None)   # written below, once the groups are known
+            sub_ports = f[2:]
+        elif f[0] == ".ends":
+            out.append(f".ends {f[1]}_split")
+        elif f[0][0] in "xX":
+            cell, pins = f[-1], f[1:-1]
+            if cell in SUPPLY_OF:
+                nets, cell_out = [SUPPLY_OF[cell]], cell
+            elif cell in level_groups:
+                nets, cell_out = list(level_groups[cell]), f"{cell}_split"
+            elif cell in NO_SUPPLY:
+                nets, cell_out = None, cell
+            else:
+                raise ValueError(f"{name}: instance {f[0]} of {cell}, a cell with no supply group")
+            if nets is not None:
+                if pins[0] != "VDD":
+                    raise ValueError(f"{name}: instance {f[0]}: its first pin is {pins[0]}, not VDD")
+                pins = nets + pins[1:]
+                used.update(nets)
+            if "VDD" in pins:
+                raise ValueError(f"{name}: instance {f[0]} ties a pin other than its supply to VDD")
+            out.append(" ".join([f[0]] + pins + [cell_out]))
+        elif "VDD" in f:
+            raise ValueError(f"{name}: {f[0]} is tied to VDD, which has no group")
+        else:
+            out.append(ln)
+    groups = [g for g in SUPPLY_GROUPS if g in used]
+    if sub_ports[0] != "VDD":
+        raise ValueError(f"{name}: its first port is {sub_ports[0]}, not VDD")
+    ports = groups + sub_ports[1:]
+    if "VDD" in ports:
+        raise ValueError(f"{name}: VDD is a port besides the supply")
+    out = [f".subckt {name}_split {' '.join(ports)}" if x is None else x for x in out]
+    return out, groups
+
+
+def write_split(outdir):
+    """Split-supply copies of the word, dummy word, array and core levels (whole core) into outdir."""
+    os.makedirs(outdir, exist_ok=True)
+    groups = {}
+    for name, make in SPLIT_LEVELS:
+        lines, groups[name] = split_supply(make(), groups)
+        lines[1:2] = [f"* Split-supply copy ({name}_split): each block group on its own port, {' '.join(groups[name])}.",
+                      "* Generated by tools/mkcore.py --split (energy_breakdown bench); a build product, not committed."]
+        with open(os.path.join(outdir, f"{name}_split.spice"), "w") as f:
+            f.write("\n".join(lines) + "\n")
+    return groups
 
 
 def write(name, lines):
@@ -187,6 +272,11 @@ def write(name, lines):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "--split":
+        write_split(sys.argv[2])
+        sys.exit(0)
+    if len(sys.argv) != 1:
+        sys.exit("usage: mkcore.py  |  mkcore.py --split DIR")
     os.makedirs(OUT, exist_ok=True)
     write("tcam_word.spice", word())
     write("tcam_word_cmp.spice", word(cmp=True))

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Wake-up time of the wake bench, run after its deck.
 
-    wake_post.py        prints  wake_ns = X   and  wake_errors = N
+    wake_post.py        prints  wake_ns = X   and  wake_errors = N  (the later of the two runs),
+                        and the same figures of each run (wake_lo_ns, wake_hi_ns, ...)
 
 Started in the project's root with SIGNOFF_DIR set to the run's folder; reads
-$SIGNOFF_DIR/wake.dat (wrdata of v(vdd), v(pd), v(xcore.strobe) (the macro's STROBE), v(valid),
+$SIGNOFF_DIR/wake_lo.dat and wake_hi.dat (the deck's runs at the low and high
+end of the bias range; each a wrdata of v(vdd), v(pd), v(xcore.strobe) (the macro's STROBE), v(valid),
 v(match0..15)) and benches/wake.expect (a search in every cycle from the
 release). Measured:
 - the release: the last fall of v(pd) through v(vdd)/2;
@@ -24,6 +26,7 @@ from pathlib import Path
 import numpy as np
 
 STROBE = "v(xcore.strobe)"  # the macro's STROBE, probed inside the instance xcore
+ENDS = ("lo", "hi")         # the deck's runs at the low and high end of the bias range
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import check_match  # noqa: E402
@@ -62,16 +65,24 @@ def wake(data, expect):
     return (inside[0] - release) * 1e9, before
 
 
+def worst(ends):
+    """The later wake of the runs at the two ends of the bias range, with its errors."""
+    return max(ends, key=lambda e: e[0])
+
+
 def main():
     run = os.environ.get("SIGNOFF_DIR")
     if not run:
         print("wake_post.py: error: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        ns, before = wake(Path(run) / "wake.dat", Path("benches/wake.expect"))
+        ends = [wake(Path(run) / f"wake_{end}.dat", Path("benches/wake.expect")) for end in ENDS]
     except InputError as x:
         print(f"wake_post.py: wake_ns not measured: {x}", file=sys.stderr)
         return 1
+    for end, (ns, before) in zip(ENDS, ends):
+        print(f"wake_{end}_ns = {ns:.3f}\nwake_{end}_errors = {before}")
+    ns, before = worst(ends)
     print(f"wake_ns = {ns:.3f}\nwake_errors = {before}")
     return 0
 

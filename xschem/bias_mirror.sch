@@ -27,34 +27,10 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l1005 lab=PD}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l1006 lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l1007 lab=VSS}
 T {PD inverter, minimum} 990 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MSR1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l1008 lab=DS1}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l1009 lab=VSS}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l1010 lab=VDD}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l1011 lab=VDD}
-T {copy 1 of 4 of a word's W=2 L=0.15 switch: four in series at 1/4 of I1 drop what one drops at I1} 1890 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MSR2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 30 0 1 {name=l1012 lab=DS2}
-C {devices/lab_pin.sym} 2680 0 0 0 {name=l1013 lab=VSS}
-C {devices/lab_pin.sym} 2720 -30 0 1 {name=l1014 lab=DS1}
-C {devices/lab_pin.sym} 2720 0 0 1 {name=l1015 lab=VDD}
-T {copy 2 of 4 of the word switch (see MSR1)} 2790 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MSR3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l1016 lab=DS3}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l1017 lab=VSS}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l1018 lab=DS2}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l1019 lab=VDD}
-T {copy 3 of 4 of the word switch (see MSR1)} 90 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MSR4 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 230 0 1 {name=l1020 lab=DS}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l1021 lab=VSS}
-C {devices/lab_pin.sym} 920 170 0 1 {name=l1022 lab=DS3}
-C {devices/lab_pin.sym} 920 200 0 1 {name=l1023 lab=VDD}
-T {copy 4 of 4 of the word switch (see MSR1)} 990 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MD W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l1024 lab=DD}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l1025 lab=DG}
-C {devices/lab_pin.sym} 1820 170 0 1 {name=l1026 lab=DS}
+C {devices/lab_pin.sym} 1820 170 0 1 {name=l1026 lab=VDD}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l1027 lab=VDD}
 T {the unit reference: M1 (W=4 nf=4) and tails (W=2 nf=2) mirror it by ratio} 1890 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 200 0 0 {name=MDGV W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -127,16 +103,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 800 0 0 {name=CSV W=4 L=4 MF=1 model=cap_
 C {devices/lab_pin.sym} 1800 770 0 1 {name=l1072 lab=SRV}
 C {devices/lab_pin.sym} 1800 830 0 1 {name=l1073 lab=VSS}
 T {servo integrator ~35 fF: loop unity gain gm/C ~0.6 Grad/s, below the BST-VBP pole} 1890 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 800 0 0 {name=MSVS W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 830 0 1 {name=l1074 lab=SVS}
-C {devices/lab_pin.sym} 2680 800 0 0 {name=l1075 lab=VSS}
-C {devices/lab_pin.sym} 2720 770 0 1 {name=l1076 lab=VDD}
-C {devices/lab_pin.sym} 2720 800 0 1 {name=l1077 lab=VDD}
-T {copy of the word switch in the servo PMOS's source} 2790 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MSV W=4 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l1078 lab=NS}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l1079 lab=SVG}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l1080 lab=SVS}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l1080 lab=VDD}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l1081 lab=VDD}
 T {servo PMOS, an M1 copy: at balance 4 units of current, its gate at SRV ~ VBP} 90 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MSVG W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -175,16 +145,10 @@ C {devices/lab_pin.sym} 1780 1200 0 0 {name=l1103 lab=WIN2B}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l1104 lab=VSS}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l1105 lab=VSS}
 T {sink mirror off outside the window, minimum} 1890 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 1200 0 0 {name=MBS W=16 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1230 0 1 {name=l1106 lab=BS}
-C {devices/lab_pin.sym} 2680 1200 0 0 {name=l1107 lab=VSS}
-C {devices/lab_pin.sym} 2720 1170 0 1 {name=l1108 lab=VDD}
-C {devices/lab_pin.sym} 2720 1200 0 1 {name=l1109 lab=VDD}
-T {eight word switches for the 32 boost units (same drop per unit)} 2790 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MB W=32 L=0.5 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l1110 lab=BST}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l1111 lab=BST}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l1112 lab=BS}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l1112 lab=VDD}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l1113 lab=VDD}
 T {boost bank, 32 unit diodes: BST settles with 32x the unit gm} 90 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=MBC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

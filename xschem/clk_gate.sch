@@ -23,6 +23,7 @@ C {devices/opin.sym} -600 240 0 0 {name=p13 lab=CLKS}
 C {devices/opin.sym} -600 260 0 0 {name=p14 lab=WCLK}
 C {devices/opin.sym} -600 280 0 0 {name=p15 lab=WDG}
 C {devices/opin.sym} -600 300 0 0 {name=p16 lab=KG}
+C {devices/opin.sym} -600 320 0 0 {name=p17 lab=KGB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MP0N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1000 lab=PDB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1001 lab=PD}
@@ -155,54 +156,66 @@ C {devices/lab_pin.sym} 880 1000 0 0 {name=l1085 lab=wclkn}
 C {devices/lab_pin.sym} 920 970 0 1 {name=l1086 lab=VDD}
 C {devices/lab_pin.sym} 920 1000 0 1 {name=l1087 lab=VDD}
 T {WCLK driver: 16 wordline and 16 bitline drivers (~60 fF)} 990 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MGNA W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 970 0 1 {name=l1088 lab=wdgn}
-C {devices/lab_pin.sym} 1780 1000 0 0 {name=l1089 lab=CLKB}
-C {devices/lab_pin.sym} 1820 1030 0 1 {name=l1090 lab=G_x1}
-C {devices/lab_pin.sym} 1820 1000 0 1 {name=l1091 lab=VSS}
-T {data-latch enable: CLK low, WE asked, not PD} 1890 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1000 0 0 {name=MGNB W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 970 0 1 {name=l1092 lab=G_x1}
-C {devices/lab_pin.sym} 2680 1000 0 0 {name=l1093 lab=WE}
-C {devices/lab_pin.sym} 2720 1030 0 1 {name=l1094 lab=G_x2}
-C {devices/lab_pin.sym} 2720 1000 0 1 {name=l1095 lab=VSS}
-T {data-latch enable: CLK low, WE asked, not PD} 2790 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MGNC W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l1096 lab=G_x2}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l1097 lab=PDB}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l1098 lab=VSS}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l1099 lab=VSS}
-T {data-latch enable: CLK low, WE asked, not PD} 90 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MGPA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1230 0 1 {name=l1100 lab=wdgn}
-C {devices/lab_pin.sym} 880 1200 0 0 {name=l1101 lab=CLKB}
-C {devices/lab_pin.sym} 920 1170 0 1 {name=l1102 lab=VDD}
-C {devices/lab_pin.sym} 920 1200 0 1 {name=l1103 lab=VDD}
-T {data-latch enable: CLK low, WE asked, not PD} 990 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MGPB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1230 0 1 {name=l1104 lab=wdgn}
-C {devices/lab_pin.sym} 1780 1200 0 0 {name=l1105 lab=WE}
-C {devices/lab_pin.sym} 1820 1170 0 1 {name=l1106 lab=VDD}
-C {devices/lab_pin.sym} 1820 1200 0 1 {name=l1107 lab=VDD}
-T {data-latch enable: CLK low, WE asked, not PD} 1890 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 1200 0 0 {name=MGPC W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1230 0 1 {name=l1108 lab=wdgn}
-C {devices/lab_pin.sym} 2680 1200 0 0 {name=l1109 lab=PDB}
-C {devices/lab_pin.sym} 2720 1170 0 1 {name=l1110 lab=VDD}
-C {devices/lab_pin.sym} 2720 1200 0 1 {name=l1111 lab=VDD}
-T {data-latch enable: CLK low, WE asked, not PD} 2790 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MG1N W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l1112 lab=WDG}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l1113 lab=wdgn}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l1114 lab=VSS}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=l1115 lab=VSS}
-T {WDG driver: 32 data latches (~50 fF)} 90 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=MG1P W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1430 0 1 {name=l1116 lab=WDG}
-C {devices/lab_pin.sym} 880 1400 0 0 {name=l1117 lab=wdgn}
-C {devices/lab_pin.sym} 920 1370 0 1 {name=l1118 lab=VDD}
-C {devices/lab_pin.sym} 920 1400 0 1 {name=l1119 lab=VDD}
-T {WDG driver: 32 data latches (~50 fF)} 990 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 6000 0 0 {name=MGNA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 5970 0 1 {name=lMGNAd lab=wen}
+C {devices/lab_pin.sym} -20 6000 0 0 {name=lMGNAg lab=WE}
+C {devices/lab_pin.sym} 20 6030 0 1 {name=lMGNAs lab=G_x1}
+C {devices/lab_pin.sym} 20 6000 0 1 {name=lMGNAb lab=VSS}
+T {write asked and not PD: static through the low phase, minimum} 90 5980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 6000 0 0 {name=MGNB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 5970 0 1 {name=lMGNBd lab=G_x1}
+C {devices/lab_pin.sym} 880 6000 0 0 {name=lMGNBg lab=PDB}
+C {devices/lab_pin.sym} 920 6030 0 1 {name=lMGNBs lab=VSS}
+C {devices/lab_pin.sym} 920 6000 0 1 {name=lMGNBb lab=VSS}
+T {write asked and not PD: minimum} 990 5980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 6000 0 0 {name=MGPA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 6030 0 1 {name=lMGPAd lab=wen}
+C {devices/lab_pin.sym} 1780 6000 0 0 {name=lMGPAg lab=WE}
+C {devices/lab_pin.sym} 1820 5970 0 1 {name=lMGPAs lab=VDD}
+C {devices/lab_pin.sym} 1820 6000 0 1 {name=lMGPAb lab=VDD}
+T {write asked and not PD: minimum} 1890 5980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 6000 0 0 {name=MGPB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 6030 0 1 {name=lMGPBd lab=wen}
+C {devices/lab_pin.sym} 2680 6000 0 0 {name=lMGPBg lab=PDB}
+C {devices/lab_pin.sym} 2720 5970 0 1 {name=lMGPBs lab=VDD}
+C {devices/lab_pin.sym} 2720 6000 0 1 {name=lMGPBb lab=VDD}
+T {write asked and not PD: minimum} 2790 5980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 6200 0 0 {name=MG1N W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 6170 0 1 {name=lMG1Nd lab=WDG}
+C {devices/lab_pin.sym} -20 6200 0 0 {name=lMG1Ng lab=CLK}
+C {devices/lab_pin.sym} 20 6230 0 1 {name=lMG1Ns lab=VSS}
+C {devices/lab_pin.sym} 20 6200 0 1 {name=lMG1Nb lab=VSS}
+T {WDG = NOR3(CLK, WCLK, no write): CLK closes 32 data latches (~90 fF) one gate from the pin (design review F1)} 90 6180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 6200 0 0 {name=MG2N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 6170 0 1 {name=lMG2Nd lab=WDG}
+C {devices/lab_pin.sym} 880 6200 0 0 {name=lMG2Ng lab=WCLK}
+C {devices/lab_pin.sym} 920 6230 0 1 {name=lMG2Ns lab=VSS}
+C {devices/lab_pin.sym} 920 6200 0 1 {name=lMG2Nb lab=VSS}
+T {WDG held low until WCLK has fallen: no latch opens while a wordline is high (F1)} 990 6180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 6200 0 0 {name=MG3N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 6170 0 1 {name=lMG3Nd lab=WDG}
+C {devices/lab_pin.sym} 1780 6200 0 0 {name=lMG3Ng lab=wen}
+C {devices/lab_pin.sym} 1820 6230 0 1 {name=lMG3Ns lab=VSS}
+C {devices/lab_pin.sym} 1820 6200 0 1 {name=lMG3Nb lab=VSS}
+T {WDG low when no write is asked} 1890 6180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 6400 0 0 {name=MG1P W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 6430 0 1 {name=lMG1Pd lab=G_p1}
+C {devices/lab_pin.sym} -20 6400 0 0 {name=lMG1Pg lab=wen}
+C {devices/lab_pin.sym} 20 6370 0 1 {name=lMG1Ps lab=VDD}
+C {devices/lab_pin.sym} 20 6400 0 1 {name=lMG1Pb lab=VDD}
+T {NOR3 series pull-up, 3x: opens the latches in the low phase, not timing-critical} 90 6380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 6400 0 0 {name=MG2P W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 6430 0 1 {name=lMG2Pd lab=G_p2}
+C {devices/lab_pin.sym} 880 6400 0 0 {name=lMG2Pg lab=WCLK}
+C {devices/lab_pin.sym} 920 6370 0 1 {name=lMG2Ps lab=G_p1}
+C {devices/lab_pin.sym} 920 6400 0 1 {name=lMG2Pb lab=VDD}
+T {NOR3 series pull-up, 3x} 990 6380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 6400 0 0 {name=MG3P W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 6430 0 1 {name=lMG3Pd lab=WDG}
+C {devices/lab_pin.sym} 1780 6400 0 0 {name=lMG3Pg lab=CLK}
+C {devices/lab_pin.sym} 1820 6370 0 1 {name=lMG3Ps lab=G_p2}
+C {devices/lab_pin.sym} 1820 6400 0 1 {name=lMG3Pb lab=VDD}
+T {NOR3 series pull-up, 3x} 1890 6380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=MQNA W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1370 0 1 {name=l1120 lab=srb}
 C {devices/lab_pin.sym} 1780 1400 0 0 {name=l1121 lab=SEARCH}
@@ -251,3 +264,15 @@ C {devices/lab_pin.sym} 880 1800 0 0 {name=l1149 lab=srb}
 C {devices/lab_pin.sym} 920 1770 0 1 {name=l1150 lab=kgx}
 C {devices/lab_pin.sym} 920 1800 0 1 {name=l1151 lab=VDD}
 T {KG pull-up, search leg} 990 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 6800 0 0 {name=MKBN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 6770 0 1 {name=lMKBNd lab=KGB}
+C {devices/lab_pin.sym} -20 6800 0 0 {name=lMKBNg lab=KG}
+C {devices/lab_pin.sym} 20 6830 0 1 {name=lMKBNs lab=VSS}
+C {devices/lab_pin.sym} 20 6800 0 1 {name=lMKBNb lab=VSS}
+T {KGB = NOT KG for all 32 key and mask latches (PMOS input and NMOS feedback gates, ~27 um and wire, ~50 fF): one driver in place of 16 local inverters} 90 6780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 6800 0 0 {name=MKBP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 6830 0 1 {name=lMKBPd lab=KGB}
+C {devices/lab_pin.sym} 880 6800 0 0 {name=lMKBPg lab=KG}
+C {devices/lab_pin.sym} 920 6770 0 1 {name=lMKBPs lab=VDD}
+C {devices/lab_pin.sym} 920 6800 0 1 {name=lMKBPb lab=VDD}
+T {KGB driver, PMOS: rises ~60 ps after KG falls, so the latches' PMOS side closes close behind the NMOS side (hold, design review R3)} 990 6780 0 0 0.2 0.2 {}

@@ -4,287 +4,316 @@ K {}
 V {}
 S {}
 E {}
-T {mlsa2: second-segment sense of one word (charge sharing, tail-switched PMOS-input latch)} -600 -400 0 0 0.3 0.3 {}
-T {MLSO closes Npass; at STROBE the PMOS pair (tail switched by MLSO) regenerates ML2 against VREF;} -600 -370 0 0 0.3 0.3 {}
-T {MATCH = MLSO AND (ML2 > VREF), taken at SAMPLE (just after STROBE) and held until the next search.} -600 -340 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -600 20 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -600 40 0 0 {name=p3 lab=VREF}
-C {devices/ipin.sym} -600 60 0 0 {name=p4 lab=MLRST}
-C {devices/ipin.sym} -600 80 0 0 {name=p5 lab=MLSO}
-C {devices/ipin.sym} -600 100 0 0 {name=p6 lab=MLSOB}
-C {devices/ipin.sym} -600 120 0 0 {name=p7 lab=STROBE}
-C {devices/ipin.sym} -600 140 0 0 {name=p8 lab=SAMPLE}
-C {devices/iopin.sym} -600 160 0 0 {name=p9 lab=ML1}
-C {devices/iopin.sym} -600 180 0 0 {name=p10 lab=ML2}
-C {devices/opin.sym} -600 200 0 0 {name=p11 lab=MATCH}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MPASS W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1000 lab=ML1}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l1001 lab=MLSO}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l1002 lab=ML2}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l1003 lab=VSS}
-T {Npass: ~3 kOhm, shares C1 into C2 in ~0.15 ns} 90 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MRST2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l1004 lab=ML2}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l1005 lab=MLRST}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l1006 lab=VSS}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l1007 lab=VSS}
-T {ML2 reset: minimum, clears ~40 fF in < 0.2 ns} 990 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MTNA W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l1008 lab=fire}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l1009 lab=STROBE}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l1010 lab=T_x}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l1011 lab=VSS}
-T {tail switch drive: the pair fires at STROBE, and only in a word that survived segment 1} 1890 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MTNB W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -30 0 1 {name=l1012 lab=T_x}
-C {devices/lab_pin.sym} 2680 0 0 0 {name=l1013 lab=MLSO}
-C {devices/lab_pin.sym} 2720 30 0 1 {name=l1014 lab=VSS}
-C {devices/lab_pin.sym} 2720 0 0 1 {name=l1015 lab=VSS}
-T {tail switch drive: the pair fires at STROBE, and only in a word that survived segment 1} 2790 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MTPA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l1016 lab=fire}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l1017 lab=STROBE}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l1018 lab=VDD}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l1019 lab=VDD}
-T {tail switch drive: the pair fires at STROBE, and only in a word that survived segment 1} 90 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MTPB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 230 0 1 {name=l1020 lab=fire}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l1021 lab=MLSO}
-C {devices/lab_pin.sym} 920 170 0 1 {name=l1022 lab=VDD}
-C {devices/lab_pin.sym} 920 200 0 1 {name=l1023 lab=VDD}
-T {tail switch drive: the pair fires at STROBE, and only in a word that survived segment 1} 990 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MTAIL W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 230 0 1 {name=l1024 lab=cs}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l1025 lab=fire}
-C {devices/lab_pin.sym} 1820 170 0 1 {name=l1026 lab=VDD}
-C {devices/lab_pin.sym} 1820 200 0 1 {name=l1027 lab=VDD}
-T {switched tail: 2 um, ~150 uA for the ~0.3 ns of a decision} 1890 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 200 0 0 {name=MPA W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 230 0 1 {name=l1028 lab=pa}
-C {devices/lab_pin.sym} 2680 200 0 0 {name=l1029 lab=ML2}
-C {devices/lab_pin.sym} 2720 170 0 1 {name=l1030 lab=cs}
-C {devices/lab_pin.sym} 2720 200 0 1 {name=l1031 lab=VDD}
-T {pair, ML2 side: PMOS for inputs near VREF (~0.1 V); W*L = 1 um2, 3-sigma offset ~30 mV against a >200 mV gap} 2790 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPB W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l1032 lab=pb}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l1033 lab=VREF}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l1034 lab=cs}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l1035 lab=VDD}
-T {pair, VREF side: matched to MPA} 90 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MXA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 430 0 1 {name=l1036 lab=OA}
-C {devices/lab_pin.sym} 880 400 0 0 {name=l1037 lab=OB}
-C {devices/lab_pin.sym} 920 370 0 1 {name=l1038 lab=pa}
-C {devices/lab_pin.sym} 920 400 0 1 {name=l1039 lab=VDD}
-T {latch, cross-coupled PMOS: 0.84 for a quick regeneration} 990 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MXB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 430 0 1 {name=l1040 lab=OB}
-C {devices/lab_pin.sym} 1780 400 0 0 {name=l1041 lab=OA}
-C {devices/lab_pin.sym} 1820 370 0 1 {name=l1042 lab=pb}
-C {devices/lab_pin.sym} 1820 400 0 1 {name=l1043 lab=VDD}
-T {latch, cross-coupled PMOS: as MXA} 1890 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 400 0 0 {name=MNA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 370 0 1 {name=l1044 lab=OA}
-C {devices/lab_pin.sym} 2680 400 0 0 {name=l1045 lab=OB}
-C {devices/lab_pin.sym} 2720 430 0 1 {name=l1046 lab=VSS}
-C {devices/lab_pin.sym} 2720 400 0 1 {name=l1047 lab=VSS}
-T {latch, cross-coupled NMOS: minimum} 2790 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l1048 lab=OB}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l1049 lab=OA}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l1050 lab=VSS}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l1051 lab=VSS}
-T {latch, cross-coupled NMOS: minimum} 90 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MRA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 570 0 1 {name=l1052 lab=OA}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l1053 lab=fire}
-C {devices/lab_pin.sym} 920 630 0 1 {name=l1054 lab=VSS}
-C {devices/lab_pin.sym} 920 600 0 1 {name=l1055 lab=VSS}
-T {reset while not firing: minimum} 990 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MRB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 570 0 1 {name=l1056 lab=OB}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l1057 lab=fire}
-C {devices/lab_pin.sym} 1820 630 0 1 {name=l1058 lab=VSS}
-C {devices/lab_pin.sym} 1820 600 0 1 {name=l1059 lab=VSS}
-T {reset while not firing: minimum} 1890 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 600 0 0 {name=MRPA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 570 0 1 {name=l1060 lab=pa}
-C {devices/lab_pin.sym} 2680 600 0 0 {name=l1061 lab=fire}
-C {devices/lab_pin.sym} 2720 630 0 1 {name=l1062 lab=VSS}
-C {devices/lab_pin.sym} 2720 600 0 1 {name=l1063 lab=VSS}
-T {reset of the pair's drain: no memory of the last decision} 2790 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MRPB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l1064 lab=pb}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l1065 lab=fire}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l1066 lab=VSS}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l1067 lab=VSS}
-T {reset of the pair's drain} 90 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MCN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 770 0 1 {name=l1068 lab=OBB}
-C {devices/lab_pin.sym} 880 800 0 0 {name=l1069 lab=OB}
-C {devices/lab_pin.sym} 920 830 0 1 {name=l1070 lab=VSS}
-C {devices/lab_pin.sym} 920 800 0 1 {name=l1071 lab=VSS}
-T {OB buffer: minimum; OB high means ML2 > VREF} 990 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=MCP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 830 0 1 {name=l1072 lab=OBB}
-C {devices/lab_pin.sym} 1780 800 0 0 {name=l1073 lab=OB}
-C {devices/lab_pin.sym} 1820 770 0 1 {name=l1074 lab=VDD}
-C {devices/lab_pin.sym} 1820 800 0 1 {name=l1075 lab=VDD}
-T {OB buffer: minimum; OB high means ML2 > VREF} 1890 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 800 0 0 {name=MDNA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 770 0 1 {name=l1076 lab=DM}
-C {devices/lab_pin.sym} 2680 800 0 0 {name=l1077 lab=MLSOB}
-C {devices/lab_pin.sym} 2720 830 0 1 {name=l1078 lab=VSS}
-C {devices/lab_pin.sym} 2720 800 0 1 {name=l1079 lab=VSS}
-T {DM = MLSO AND (ML2 > VREF) (design review R1): minimum} 2790 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MDNB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l1080 lab=DM}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l1081 lab=OBB}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l1082 lab=VSS}
-C {devices/lab_pin.sym} 20 1000 0 1 {name=l1083 lab=VSS}
-T {DM = MLSO AND (ML2 > VREF) (design review R1): minimum} 90 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=MDPA W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1030 0 1 {name=l1084 lab=D_x}
-C {devices/lab_pin.sym} 880 1000 0 0 {name=l1085 lab=MLSOB}
-C {devices/lab_pin.sym} 920 970 0 1 {name=l1086 lab=VDD}
-C {devices/lab_pin.sym} 920 1000 0 1 {name=l1087 lab=VDD}
-T {DM = MLSO AND (ML2 > VREF) (design review R1): minimum} 990 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=MDPB W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1030 0 1 {name=l1088 lab=DM}
-C {devices/lab_pin.sym} 1780 1000 0 0 {name=l1089 lab=OBB}
-C {devices/lab_pin.sym} 1820 970 0 1 {name=l1090 lab=D_x}
-C {devices/lab_pin.sym} 1820 1000 0 1 {name=l1091 lab=VDD}
-T {DM = MLSO AND (ML2 > VREF) (design review R1): minimum} 1890 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1000 0 0 {name=MFC1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 970 0 1 {name=l1092 lab=F_cb}
-C {devices/lab_pin.sym} 2680 1000 0 0 {name=l1093 lab=SAMPLE}
-C {devices/lab_pin.sym} 2720 1030 0 1 {name=l1094 lab=VSS}
-C {devices/lab_pin.sym} 2720 1000 0 1 {name=l1095 lab=VSS}
-T {local clock inverter: minimum} 2790 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MFC1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l1096 lab=F_cb}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l1097 lab=SAMPLE}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l1098 lab=VDD}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l1099 lab=VDD}
-T {local clock inverter: minimum} 90 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MFC2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1170 0 1 {name=l1100 lab=F_ci}
-C {devices/lab_pin.sym} 880 1200 0 0 {name=l1101 lab=F_cb}
-C {devices/lab_pin.sym} 920 1230 0 1 {name=l1102 lab=VSS}
-C {devices/lab_pin.sym} 920 1200 0 1 {name=l1103 lab=VSS}
-T {local clock inverter: minimum} 990 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MFC2P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1230 0 1 {name=l1104 lab=F_ci}
-C {devices/lab_pin.sym} 1780 1200 0 0 {name=l1105 lab=F_cb}
-C {devices/lab_pin.sym} 1820 1170 0 1 {name=l1106 lab=VDD}
-C {devices/lab_pin.sym} 1820 1200 0 1 {name=l1107 lab=VDD}
-T {local clock inverter: minimum} 1890 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1200 0 0 {name=MFT1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1170 0 1 {name=l1108 lab=DM}
-C {devices/lab_pin.sym} 2680 1200 0 0 {name=l1109 lab=F_cb}
-C {devices/lab_pin.sym} 2720 1230 0 1 {name=l1110 lab=F_m}
-C {devices/lab_pin.sym} 2720 1200 0 1 {name=l1111 lab=VSS}
-T {master input gate, open while the clock is low: minimum} 2790 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MFT1P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l1112 lab=DM}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l1113 lab=F_ci}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l1114 lab=F_m}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=l1115 lab=VDD}
-T {master input gate, open while the clock is low: minimum} 90 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1400 0 0 {name=MFI1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1370 0 1 {name=l1116 lab=F_mb}
-C {devices/lab_pin.sym} 880 1400 0 0 {name=l1117 lab=F_m}
-C {devices/lab_pin.sym} 920 1430 0 1 {name=l1118 lab=VSS}
-C {devices/lab_pin.sym} 920 1400 0 1 {name=l1119 lab=VSS}
-T {MATCH flop: minimum; SAMPLE comes after the latch has regenerated} 990 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=MFI1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1430 0 1 {name=l1120 lab=F_mb}
-C {devices/lab_pin.sym} 1780 1400 0 0 {name=l1121 lab=F_m}
-C {devices/lab_pin.sym} 1820 1370 0 1 {name=l1122 lab=VDD}
-C {devices/lab_pin.sym} 1820 1400 0 1 {name=l1123 lab=VDD}
-T {MATCH flop: minimum; SAMPLE comes after the latch has regenerated} 1890 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1400 0 0 {name=MFI2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1370 0 1 {name=l1124 lab=F_mf}
-C {devices/lab_pin.sym} 2680 1400 0 0 {name=l1125 lab=F_mb}
-C {devices/lab_pin.sym} 2720 1430 0 1 {name=l1126 lab=VSS}
-C {devices/lab_pin.sym} 2720 1400 0 1 {name=l1127 lab=VSS}
-T {master keeper: minimum} 2790 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MFI2P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l1128 lab=F_mf}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l1129 lab=F_mb}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l1130 lab=VDD}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l1131 lab=VDD}
-T {master keeper: minimum} 90 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MFT2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1570 0 1 {name=l1132 lab=F_mf}
-C {devices/lab_pin.sym} 880 1600 0 0 {name=l1133 lab=F_ci}
-C {devices/lab_pin.sym} 920 1630 0 1 {name=l1134 lab=F_m}
-C {devices/lab_pin.sym} 920 1600 0 1 {name=l1135 lab=VSS}
-T {master keeper gate, closed while the clock is low: minimum} 990 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1600 0 0 {name=MFT2P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1630 0 1 {name=l1136 lab=F_mf}
-C {devices/lab_pin.sym} 1780 1600 0 0 {name=l1137 lab=F_cb}
-C {devices/lab_pin.sym} 1820 1570 0 1 {name=l1138 lab=F_m}
-C {devices/lab_pin.sym} 1820 1600 0 1 {name=l1139 lab=VDD}
-T {master keeper gate, closed while the clock is low: minimum} 1890 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1600 0 0 {name=MFT3N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1570 0 1 {name=l1140 lab=F_mb}
-C {devices/lab_pin.sym} 2680 1600 0 0 {name=l1141 lab=F_ci}
-C {devices/lab_pin.sym} 2720 1630 0 1 {name=l1142 lab=F_s}
-C {devices/lab_pin.sym} 2720 1600 0 1 {name=l1143 lab=VSS}
-T {slave input gate, open while the clock is high: minimum} 2790 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MFT3P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=l1144 lab=F_mb}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l1145 lab=F_cb}
-C {devices/lab_pin.sym} 20 1770 0 1 {name=l1146 lab=F_s}
-C {devices/lab_pin.sym} 20 1800 0 1 {name=l1147 lab=VDD}
-T {slave input gate, open while the clock is high: minimum} 90 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=MFI3N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1770 0 1 {name=l1148 lab=MQ}
-C {devices/lab_pin.sym} 880 1800 0 0 {name=l1149 lab=F_s}
-C {devices/lab_pin.sym} 920 1830 0 1 {name=l1150 lab=VSS}
-C {devices/lab_pin.sym} 920 1800 0 1 {name=l1151 lab=VSS}
-T {slave output: minimum, drives the next gate only} 990 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1800 0 0 {name=MFI3P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1830 0 1 {name=l1152 lab=MQ}
-C {devices/lab_pin.sym} 1780 1800 0 0 {name=l1153 lab=F_s}
-C {devices/lab_pin.sym} 1820 1770 0 1 {name=l1154 lab=VDD}
-C {devices/lab_pin.sym} 1820 1800 0 1 {name=l1155 lab=VDD}
-T {slave output: minimum, drives the next gate only} 1890 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1800 0 0 {name=MFI4N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1770 0 1 {name=l1156 lab=F_sf}
-C {devices/lab_pin.sym} 2680 1800 0 0 {name=l1157 lab=MQ}
-C {devices/lab_pin.sym} 2720 1830 0 1 {name=l1158 lab=VSS}
-C {devices/lab_pin.sym} 2720 1800 0 1 {name=l1159 lab=VSS}
-T {slave keeper: minimum} 2790 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MFI4P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2030 0 1 {name=l1160 lab=F_sf}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l1161 lab=MQ}
-C {devices/lab_pin.sym} 20 1970 0 1 {name=l1162 lab=VDD}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=l1163 lab=VDD}
-T {slave keeper: minimum} 90 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2000 0 0 {name=MFT4N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1970 0 1 {name=l1164 lab=F_sf}
-C {devices/lab_pin.sym} 880 2000 0 0 {name=l1165 lab=F_cb}
-C {devices/lab_pin.sym} 920 2030 0 1 {name=l1166 lab=F_s}
-C {devices/lab_pin.sym} 920 2000 0 1 {name=l1167 lab=VSS}
-T {slave keeper gate, closed while the clock is high: minimum} 990 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=MFT4P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2030 0 1 {name=l1168 lab=F_sf}
-C {devices/lab_pin.sym} 1780 2000 0 0 {name=l1169 lab=F_ci}
-C {devices/lab_pin.sym} 1820 1970 0 1 {name=l1170 lab=F_s}
-C {devices/lab_pin.sym} 1820 2000 0 1 {name=l1171 lab=VDD}
-T {slave keeper gate, closed while the clock is high: minimum} 1890 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 2000 0 0 {name=MON W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1970 0 1 {name=l1172 lab=MATCH}
-C {devices/lab_pin.sym} 2680 2000 0 0 {name=l1173 lab=F_s}
-C {devices/lab_pin.sym} 2720 2030 0 1 {name=l1174 lab=VSS}
-C {devices/lab_pin.sym} 2720 2000 0 1 {name=l1175 lab=VSS}
-T {MATCH output: drives ~10 fF and a gate} 2790 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MOP W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2230 0 1 {name=l1176 lab=MATCH}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l1177 lab=F_s}
-C {devices/lab_pin.sym} 20 2170 0 1 {name=l1178 lab=VDD}
-C {devices/lab_pin.sym} 20 2200 0 1 {name=l1179 lab=VDD}
-T {MATCH output: drives ~10 fF and a gate} 90 2180 0 0 0.2 0.2 {}
+T {mlsa2: second-segment sense of one word (charge sharing, tail-switched PMOS-input latch, capture by completion)} -200 -1060 0 0 0.3 0.3 {}
+T {MLSO closes Npass and shares ML1 into ML2; at STROBE the PMOS pair (tail switched by MLSO) regenerates ML2 against VREF;} -200 -1030 0 0 0.3 0.3 {}
+T {the capture latch MQ is set by OB (ML2 > VREF) and cleared by OA, or by RSA AND RSB (a word: STROBE while MLSO is low,} -200 -1000 0 0 0.3 0.3 {}
+T {design review R1; the dummy: MLRST while EVAL is low). MATCH changes only when the fired latch completes (design review F3)} -200 -970 0 0 0.3 0.3 {}
+T {and holds until the next search's strobe. STROBE, MLSO, VREF, RSA, RSB, OA, OB and fire reach some gates by name.} -200 -940 0 0 0.3 0.3 {}
+T {NMOS bodies at VSS, PMOS bodies at VDD.} -200 -910 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -200 -800 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 0 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -200 -200 0 0 {name=p3 lab=VREF}
+C {devices/ipin.sym} -200 -380 0 0 {name=p4 lab=MLRST}
+C {devices/ipin.sym} -200 -600 0 0 {name=p5 lab=MLSO}
+C {devices/ipin.sym} -200 -120 0 0 {name=p7 lab=STROBE}
+C {devices/ipin.sym} -200 -80 0 0 {name=p8 lab=RSA}
+C {devices/ipin.sym} -200 -40 0 0 {name=p9 lab=RSB}
+C {devices/iopin.sym} -200 -680 0 1 {name=p10 lab=ML1}
+C {devices/iopin.sym} -200 -500 0 1 {name=p11 lab=ML2}
+C {devices/opin.sym} 3450 -460 0 0 {name=p12 lab=MATCH}
+T {charge sharing} 0 -870 0 0 0.3 0.3 {}
+T {fire = NAND(STROBE, MLSO)} 1560 -870 0 0 0.3 0.3 {}
+T {tail-switched PMOS-input latch} 760 -870 0 0 0.3 0.3 {}
+T {capture latch MQ / MQB and MATCH output} 2300 -870 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -600 0 0 {name=MPASS W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Npass: minimum, ~6 kOhm, shares C1 into C2 in
+< 0.1 ns (C1 C2 / (C1 + C2) ~6 fF); half the MLSO load of 0.84} 150 -566 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -380 0 0 {name=MRST2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ML2 reset: minimum,
+clears ~40 fF in < 0.2 ns} 150 -346 0 0 0.2 0.2 {}
+N -200 -680 140 -680 {lab=ML1}
+N 140 -680 140 -630 {lab=ML1}
+N -200 -600 100 -600 {lab=MLSO}
+N 140 -600 250 -600 {lab=VSS}
+C {devices/lab_pin.sym} 250 -600 0 1 {name=l1 lab=VSS}
+N 140 -570 140 -540 {lab=ML2}
+N 140 -540 140 -500 {lab=ML2}
+N 140 -500 140 -410 {lab=ML2}
+N -200 -500 140 -500 {lab=ML2}
+N 140 -540 780 -540 {lab=ML2}
+N -200 -380 100 -380 {lab=MLRST}
+N 140 -380 140 -350 {lab=VSS}
+N 140 -350 140 0 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -740 0 0 {name=MTPA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {NAND pull-up, STROBE side:
+as MTPB} 1250 -846 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -740 0 0 {name=MTPB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fire = NAND(STROBE, MLSO): the pair fires at STROBE,
+and only in a word that survived segment 1} 1690 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -630 0 0 {name=MTNA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NAND stack, STROBE side: as MTNB} 1640 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -550 0 0 {name=MTNB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {fire = NAND(STROBE, MLSO): the pair fires at STROBE,
+and only in a word that survived segment 1} 1560 -566 0 0 0.2 0.2 {}
+N 1380 -770 1380 -800 {lab=VDD}
+N 1380 -740 1380 -770 {lab=VDD}
+N 1580 -770 1580 -800 {lab=VDD}
+N 1580 -740 1580 -770 {lab=VDD}
+N 1340 -740 1310 -740 {lab=STROBE}
+C {devices/lab_pin.sym} 1310 -740 0 0 {name=l2 lab=STROBE}
+N 1540 -740 1510 -740 {lab=MLSO}
+C {devices/lab_pin.sym} 1510 -740 0 0 {name=l3 lab=MLSO}
+N 1380 -710 1380 -690 {lab=fire}
+N 1580 -710 1580 -690 {lab=fire}
+N 1380 -690 1480 -690 {lab=fire}
+N 1480 -690 1580 -690 {lab=fire}
+N 1480 -690 1480 -660 {lab=fire}
+N 1380 -690 1040 -690 {lab=fire}
+C {devices/lab_wire.sym} 1200 -690 0 0 {name=l4 lab=fire}
+N 1440 -630 1410 -630 {lab=STROBE}
+C {devices/lab_pin.sym} 1410 -630 0 0 {name=l5 lab=STROBE}
+N 1480 -630 1590 -630 {lab=VSS}
+C {devices/lab_pin.sym} 1590 -630 0 1 {name=l6 lab=VSS}
+N 1480 -600 1480 -580 {lab=T_x}
+C {devices/lab_wire.sym} 1480 -590 0 0 {name=l7 lab=T_x}
+N 1440 -550 1410 -550 {lab=MLSO}
+C {devices/lab_pin.sym} 1410 -550 0 0 {name=l8 lab=MLSO}
+N 1480 -550 1480 -520 {lab=VSS}
+N 1480 -520 1480 -500 {lab=VSS}
+C {devices/lab_pin.sym} 1480 -500 0 1 {name=l9 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -690 0 1 {name=MTAIL W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {switched tail: ~150 uA for the
+~0.5 ns of a decision} 990 -656 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -540 0 0 {name=MPA W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pair, ML2 side: PMOS for inputs near VREF (~0.1 V);
+W*L = 1 um2, 3-sigma offset ~30 mV against ~90 mV below
+VREF (mismatch) and > 200 mV above (match); W/L = 4 for
+current: W = 1, L = 1 halved the drain charge but took
+1.7 ns to decide at ss_cold, extracted} 830 -506 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -540 0 1 {name=MPB W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pair, VREF side: matched to MPA} 1230 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 -400 0 1 {name=MXA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {latch, cross-coupled PMOS: 0.84 for a quick regeneration (0.64 was 0.2 ns slower at ss_cold)} 810 -366 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 -400 0 0 {name=MXB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {latch, cross-coupled PMOS: as MXA} 1190 -366 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -280 0 1 {name=MNA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {latch, cross-coupled NMOS: minimum} 810 -246 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 -280 0 0 {name=MNB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {latch, cross-coupled NMOS: minimum} 1190 -246 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 -280 0 0 {name=MRA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {OA held low while
+not firing: minimum} 420 -300 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -280 0 1 {name=MRB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {OB held low while
+not firing: minimum} 1580 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -440 0 0 {name=MRPA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {the pair's drains reset:
+no memory of the last decision} 470 -490 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -440 0 1 {name=MRPB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {the pair's drains reset:
+no memory of the last decision} 1550 -450 0 0 0.2 0.2 {}
+N 1000 -720 1000 -800 {lab=VDD}
+N 1000 -690 1000 -720 {lab=VDD}
+N 1000 -660 1000 -600 {lab=cs}
+N 820 -600 1000 -600 {lab=cs}
+N 1000 -600 1180 -600 {lab=cs}
+C {devices/lab_wire.sym} 910 -600 0 0 {name=l10 lab=cs}
+N 820 -570 820 -600 {lab=cs}
+N 1180 -570 1180 -600 {lab=cs}
+N 820 -540 930 -540 {lab=VDD}
+C {devices/lab_pin.sym} 930 -540 0 1 {name=l11 lab=VDD}
+N 1180 -540 1070 -540 {lab=VDD}
+C {devices/lab_pin.sym} 1070 -540 0 0 {name=l12 lab=VDD}
+N 1220 -540 1260 -540 {lab=VREF}
+C {devices/lab_pin.sym} 1260 -540 0 1 {name=l13 lab=VREF}
+N 820 -510 820 -470 {lab=pa}
+N 820 -470 820 -430 {lab=pa}
+N 820 -470 580 -470 {lab=pa}
+C {devices/lab_wire.sym} 700 -470 0 0 {name=l14 lab=pa}
+N 1180 -510 1180 -470 {lab=pb}
+N 1180 -470 1180 -430 {lab=pb}
+N 1180 -470 1420 -470 {lab=pb}
+C {devices/lab_wire.sym} 1300 -470 0 0 {name=l15 lab=pb}
+N 820 -400 720 -400 {lab=VDD}
+C {devices/lab_pin.sym} 720 -400 0 0 {name=l16 lab=VDD}
+N 1180 -400 1280 -400 {lab=VDD}
+C {devices/lab_pin.sym} 1280 -400 0 1 {name=l17 lab=VDD}
+N 820 -370 820 -350 {lab=OA}
+N 820 -350 820 -330 {lab=OA}
+N 820 -330 820 -310 {lab=OA}
+N 820 -350 920 -350 {lab=OA}
+N 920 -350 1140 -400 {lab=OA}
+N 920 -350 1140 -280 {lab=OA}
+N 540 -330 820 -330 {lab=OA}
+N 540 -330 540 -310 {lab=OA}
+C {devices/lab_wire.sym} 700 -330 0 0 {name=l18 lab=OA}
+N 1180 -370 1180 -350 {lab=OB}
+N 1180 -350 1180 -330 {lab=OB}
+N 1180 -330 1180 -310 {lab=OB}
+N 1180 -350 1080 -350 {lab=OB}
+N 1080 -350 860 -400 {lab=OB}
+N 1080 -350 860 -280 {lab=OB}
+N 1460 -330 1180 -330 {lab=OB}
+N 1460 -330 1460 -310 {lab=OB}
+C {devices/lab_wire.sym} 1300 -330 0 0 {name=l19 lab=OB}
+N 820 -280 820 -250 {lab=VSS}
+N 820 -250 820 0 {lab=VSS}
+N 1180 -280 1180 -250 {lab=VSS}
+N 1180 -250 1180 0 {lab=VSS}
+N 540 -280 540 -250 {lab=VSS}
+N 540 -250 540 0 {lab=VSS}
+N 1460 -280 1460 -250 {lab=VSS}
+N 1460 -250 1460 0 {lab=VSS}
+N 500 -280 470 -280 {lab=fire}
+C {devices/lab_pin.sym} 470 -280 0 0 {name=l20 lab=fire}
+N 1500 -280 1530 -280 {lab=fire}
+C {devices/lab_pin.sym} 1530 -280 0 1 {name=l21 lab=fire}
+N 540 -440 510 -440 {lab=fire}
+C {devices/lab_pin.sym} 510 -440 0 0 {name=l22 lab=fire}
+N 580 -440 580 -410 {lab=VSS}
+N 580 -410 580 -390 {lab=VSS}
+C {devices/lab_pin.sym} 580 -390 0 1 {name=l23 lab=VSS}
+N 1460 -440 1490 -440 {lab=fire}
+C {devices/lab_pin.sym} 1490 -440 0 1 {name=l24 lab=fire}
+N 1420 -440 1420 -410 {lab=VSS}
+N 1420 -410 1420 -390 {lab=VSS}
+C {devices/lab_pin.sym} 1420 -390 0 0 {name=l25 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2430 -720 0 0 {name=MQP1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {capture: OA (ML2 below VREF) clears MQ;
+minimum, OA's load equals OB's} 2560 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2430 -620 0 0 {name=MQP2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {capture clear by
+RSA AND RSB; minimum} 2610 -630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2150 -620 0 0 {name=MQP3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {capture clear by
+RSA AND RSB; minimum} 2055 -630 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2470 -520 0 1 {name=MQP4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {capture latch feedback,
+MQ = NOT MQB when idle; minimum} 2290 -530 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2210 -400 0 0 {name=MQN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {capture: OA clears MQ;
+minimum} 2240 -366 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1910 -400 0 0 {name=MQN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {capture clear by RSA AND RSB; minimum} 1940 -366 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1910 -300 0 0 {name=MQN3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {capture clear by RSA AND RSB; minimum} 1940 -266 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2470 -400 0 1 {name=MQN4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {capture latch feedback,
+MQ = NOT MQB when idle; minimum} 2480 -366 0 0 0.2 0.2 {}
+N 2450 -750 2450 -800 {lab=VDD}
+N 2450 -720 2450 -750 {lab=VDD}
+N 2410 -720 2380 -720 {lab=OA}
+C {devices/lab_pin.sym} 2380 -720 0 0 {name=l26 lab=OA}
+N 2450 -690 2450 -670 {lab=Q_p1}
+N 2450 -670 2450 -650 {lab=Q_p1}
+N 2170 -650 2170 -670 {lab=Q_p1}
+N 2170 -670 2450 -670 {lab=Q_p1}
+C {devices/lab_wire.sym} 2310 -670 0 0 {name=l27 lab=Q_p1}
+N 2410 -620 2380 -620 {lab=RSA}
+C {devices/lab_pin.sym} 2380 -620 0 0 {name=l28 lab=RSA}
+N 2450 -620 2560 -620 {lab=VDD}
+C {devices/lab_pin.sym} 2560 -620 0 1 {name=l29 lab=VDD}
+N 2130 -620 2100 -620 {lab=RSB}
+C {devices/lab_pin.sym} 2100 -620 0 0 {name=l30 lab=RSB}
+N 2170 -620 2280 -620 {lab=VDD}
+C {devices/lab_pin.sym} 2280 -620 0 1 {name=l31 lab=VDD}
+N 2450 -590 2450 -570 {lab=Q_p2}
+N 2450 -570 2450 -550 {lab=Q_p2}
+N 2170 -590 2170 -570 {lab=Q_p2}
+N 2170 -570 2450 -570 {lab=Q_p2}
+C {devices/lab_wire.sym} 2310 -570 0 0 {name=l32 lab=Q_p2}
+N 2450 -520 2340 -520 {lab=VDD}
+C {devices/lab_pin.sym} 2340 -520 0 0 {name=l33 lab=VDD}
+N 2450 -490 2450 -470 {lab=MQ}
+N 2450 -470 2450 -450 {lab=MQ}
+N 2450 -450 2450 -430 {lab=MQ}
+N 2450 -450 2230 -450 {lab=MQ}
+N 2230 -450 1930 -450 {lab=MQ}
+N 2230 -450 2230 -430 {lab=MQ}
+N 1930 -450 1930 -430 {lab=MQ}
+N 2450 -470 2550 -470 {lab=MQ}
+N 2550 -470 2810 -520 {lab=MQ}
+N 2550 -470 2810 -400 {lab=MQ}
+C {devices/lab_wire.sym} 2500 -470 0 0 {name=l34 lab=MQ}
+N 2190 -400 2160 -400 {lab=OA}
+C {devices/lab_pin.sym} 2160 -400 0 0 {name=l35 lab=OA}
+N 2230 -400 2230 -370 {lab=VSS}
+N 2230 -370 2230 0 {lab=VSS}
+N 1890 -400 1860 -400 {lab=RSA}
+C {devices/lab_pin.sym} 1860 -400 0 0 {name=l36 lab=RSA}
+N 1930 -400 2040 -400 {lab=VSS}
+C {devices/lab_pin.sym} 2040 -400 0 1 {name=l37 lab=VSS}
+N 1930 -370 1930 -330 {lab=Q_x}
+C {devices/lab_wire.sym} 1930 -350 0 0 {name=l38 lab=Q_x}
+N 1890 -300 1860 -300 {lab=RSB}
+C {devices/lab_pin.sym} 1860 -300 0 0 {name=l39 lab=RSB}
+N 1930 -300 1930 -270 {lab=VSS}
+N 1930 -270 1930 0 {lab=VSS}
+N 2450 -400 2450 -370 {lab=VSS}
+N 2450 -370 2450 0 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2830 -620 0 0 {name=MBP1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {capture: OB (ML2 above VREF) sets it (MQB low);
+minimum, OB's load equals OA's} 2860 -586 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2830 -520 0 0 {name=MBP2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {capture latch feedback,
+MQB = NOT MQ when idle; minimum} 3010 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2830 -400 0 0 {name=MBN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {capture latch feedback,
+MQB = NOT MQ when idle; minimum} 2860 -366 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 -400 0 1 {name=MBN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {capture: OB sets it;
+minimum} 3050 -320 0 0 0.2 0.2 {}
+N 2850 -650 2850 -800 {lab=VDD}
+N 2850 -620 2850 -650 {lab=VDD}
+N 2810 -620 2780 -620 {lab=OB}
+C {devices/lab_pin.sym} 2780 -620 0 0 {name=l40 lab=OB}
+N 2850 -590 2850 -550 {lab=B_p}
+C {devices/lab_wire.sym} 2850 -570 0 0 {name=l41 lab=B_p}
+N 2850 -520 2960 -520 {lab=VDD}
+C {devices/lab_pin.sym} 2960 -520 0 1 {name=l42 lab=VDD}
+N 2850 -490 2850 -470 {lab=MQB}
+N 2850 -470 2850 -450 {lab=MQB}
+N 2850 -450 2850 -430 {lab=MQB}
+N 2850 -470 2750 -470 {lab=MQB}
+N 2750 -470 2490 -520 {lab=MQB}
+N 2750 -470 2490 -400 {lab=MQB}
+N 2850 -450 3040 -450 {lab=MQB}
+N 3040 -450 3040 -430 {lab=MQB}
+N 3040 -450 3280 -450 {lab=MQB}
+C {devices/lab_wire.sym} 3160 -450 0 0 {name=l43 lab=MQB}
+N 2850 -400 2850 -370 {lab=VSS}
+N 2850 -370 2850 0 {lab=VSS}
+N 3080 -400 3110 -400 {lab=OB}
+C {devices/lab_pin.sym} 3110 -400 0 1 {name=l44 lab=OB}
+N 3040 -400 3040 -370 {lab=VSS}
+N 3040 -370 3040 0 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -520 0 0 {name=MOP W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MATCH output: drives ~10 fF and a gate} 3420 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -400 0 0 {name=MON W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MATCH output: drives ~10 fF and a gate} 3330 -366 0 0 0.2 0.2 {}
+N 3320 -550 3320 -800 {lab=VDD}
+N 3320 -520 3320 -550 {lab=VDD}
+N 3280 -520 3280 -450 {lab=MQB}
+N 3280 -450 3280 -400 {lab=MQB}
+N 3320 -490 3320 -460 {lab=MATCH}
+N 3320 -460 3320 -430 {lab=MATCH}
+N 3320 -460 3450 -460 {lab=MATCH}
+N 3320 -400 3320 -370 {lab=VSS}
+N 3320 -370 3320 0 {lab=VSS}
+N -200 -800 1000 -800 {lab=VDD}
+N 1000 -800 1380 -800 {lab=VDD}
+N 1380 -800 1580 -800 {lab=VDD}
+N 1580 -800 2450 -800 {lab=VDD}
+N 2450 -800 2850 -800 {lab=VDD}
+N 2850 -800 3320 -800 {lab=VDD}
+N -200 0 140 0 {lab=VSS}
+N 140 0 540 0 {lab=VSS}
+N 540 0 820 0 {lab=VSS}
+N 820 0 1180 0 {lab=VSS}
+N 1180 0 1460 0 {lab=VSS}
+N 1460 0 1930 0 {lab=VSS}
+N 1930 0 2230 0 {lab=VSS}
+N 2230 0 2450 0 {lab=VSS}
+N 2450 0 2850 0 {lab=VSS}
+N 2850 0 3040 0 {lab=VSS}
+N 3040 0 3320 0 {lab=VSS}

@@ -7,26 +7,16 @@ E {}
 T {sl_driver: one column's key and mask latches and searchline drivers; no precharge phase,} -600 -400 0 0 0.3 0.3 {}
 T {so a line moves only when its bit changes, and only in the low phase before a search, while the match} -600 -370 0 0 0.3 0.3 {}
 T {lines are held in reset; the latches hold from the CLK rise. KMASK = 1 or PD = 1 holds SL = SLB = 0.} -600 -340 0 0 0.3 0.3 {}
+T {KG and its complement KGB (from this cell) reach every column; no local clock inverter, so KG and KGB drive only the latch gates.} -600 -310 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -600 20 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -600 40 0 0 {name=p3 lab=KG}
-C {devices/ipin.sym} -600 60 0 0 {name=p4 lab=PDB}
-C {devices/ipin.sym} -600 80 0 0 {name=p5 lab=KEY}
-C {devices/ipin.sym} -600 100 0 0 {name=p6 lab=KMASK}
-C {devices/opin.sym} -600 120 0 0 {name=p7 lab=SL}
-C {devices/opin.sym} -600 140 0 0 {name=p8 lab=SLB}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MKGN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1000 lab=K_gb}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l1001 lab=KG}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l1002 lab=VSS}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l1003 lab=VSS}
-T {local gate inverter: minimum, as in in_latch, so the latch closes one stage after KG} 90 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MKGP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l1004 lab=K_gb}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l1005 lab=KG}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l1006 lab=VDD}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l1007 lab=VDD}
-T {local gate inverter: minimum, as in in_latch, so the latch closes one stage after KG} 990 -20 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -600 60 0 0 {name=p4 lab=KGB}
+C {devices/ipin.sym} -600 80 0 0 {name=p5 lab=PDB}
+C {devices/ipin.sym} -600 100 0 0 {name=p6 lab=KEY}
+C {devices/ipin.sym} -600 120 0 0 {name=p7 lab=KMASK}
+C {devices/opin.sym} -600 140 0 0 {name=p8 lab=SL}
+C {devices/opin.sym} -600 160 0 0 {name=p9 lab=SLB}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MKT1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l1008 lab=KEY}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l1009 lab=KG}
@@ -35,7 +25,7 @@ C {devices/lab_pin.sym} 1820 0 0 1 {name=l1011 lab=VSS}
 T {latch input gate, open while KG is high: minimum} 1890 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MKT1P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 30 0 1 {name=l1012 lab=KEY}
-C {devices/lab_pin.sym} 2680 0 0 0 {name=l1013 lab=K_gb}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l1013 lab=KGB}
 C {devices/lab_pin.sym} 2720 -30 0 1 {name=l1014 lab=k}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l1015 lab=VDD}
 T {latch input gate, open while KG is high: minimum} 2790 -20 0 0 0.2 0.2 {}
@@ -65,7 +55,7 @@ C {devices/lab_pin.sym} 2720 200 0 1 {name=l1031 lab=VDD}
 T {latch keeper and true output: minimum} 2790 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MKT2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l1032 lab=K_f}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l1033 lab=K_gb}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l1033 lab=KGB}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l1034 lab=k}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l1035 lab=VSS}
 T {latch keeper gate, closed while KG is high: minimum} 90 380 0 0 0.2 0.2 {}
@@ -75,18 +65,6 @@ C {devices/lab_pin.sym} 880 400 0 0 {name=l1037 lab=KG}
 C {devices/lab_pin.sym} 920 370 0 1 {name=l1038 lab=k}
 C {devices/lab_pin.sym} 920 400 0 1 {name=l1039 lab=VDD}
 T {latch keeper gate, closed while KG is high: minimum} 990 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MMGN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 370 0 1 {name=l1040 lab=M_gb}
-C {devices/lab_pin.sym} 1780 400 0 0 {name=l1041 lab=KG}
-C {devices/lab_pin.sym} 1820 430 0 1 {name=l1042 lab=VSS}
-C {devices/lab_pin.sym} 1820 400 0 1 {name=l1043 lab=VSS}
-T {local gate inverter: minimum, as in in_latch, so the latch closes one stage after KG} 1890 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 400 0 0 {name=MMGP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 430 0 1 {name=l1044 lab=M_gb}
-C {devices/lab_pin.sym} 2680 400 0 0 {name=l1045 lab=KG}
-C {devices/lab_pin.sym} 2720 370 0 1 {name=l1046 lab=VDD}
-C {devices/lab_pin.sym} 2720 400 0 1 {name=l1047 lab=VDD}
-T {local gate inverter: minimum, as in in_latch, so the latch closes one stage after KG} 2790 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MMT1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l1048 lab=KMASK}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l1049 lab=KG}
@@ -95,7 +73,7 @@ C {devices/lab_pin.sym} 20 600 0 1 {name=l1051 lab=VSS}
 T {latch input gate, open while KG is high: minimum} 90 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MMT1P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 630 0 1 {name=l1052 lab=KMASK}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l1053 lab=M_gb}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l1053 lab=KGB}
 C {devices/lab_pin.sym} 920 570 0 1 {name=l1054 lab=m}
 C {devices/lab_pin.sym} 920 600 0 1 {name=l1055 lab=VDD}
 T {latch input gate, open while KG is high: minimum} 990 580 0 0 0.2 0.2 {}
@@ -125,7 +103,7 @@ C {devices/lab_pin.sym} 920 800 0 1 {name=l1071 lab=VDD}
 T {latch keeper and true output: minimum} 990 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MMT2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 770 0 1 {name=l1072 lab=M_f}
-C {devices/lab_pin.sym} 1780 800 0 0 {name=l1073 lab=M_gb}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l1073 lab=KGB}
 C {devices/lab_pin.sym} 1820 830 0 1 {name=l1074 lab=m}
 C {devices/lab_pin.sym} 1820 800 0 1 {name=l1075 lab=VSS}
 T {latch keeper gate, closed while KG is high: minimum} 1890 780 0 0 0.2 0.2 {}
@@ -171,18 +149,18 @@ C {devices/lab_pin.sym} 880 1200 0 0 {name=l1101 lab=PDB}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=l1102 lab=VDD}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l1103 lab=VDD}
 T {SL = KEY and not KMASK and not PD: 0.84 series stack} 990 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MA1N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MA1N W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l1104 lab=SL}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l1105 lab=sln}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l1106 lab=VSS}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l1107 lab=VSS}
-T {SL driver: 16 compare gates (~10 fF) and ~10 fF of wire, < 0.15 ns} 1890 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 1200 0 0 {name=MA1P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {SL driver: 17 compare gates (~15 fF) and ~8 fF of wire in < 0.2 ns; 0.64/1.26, as small as the 0.5 ns key set-up allows (less drain and gate to charge per key change)} 1890 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1200 0 0 {name=MA1P W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 1230 0 1 {name=l1108 lab=SL}
 C {devices/lab_pin.sym} 2680 1200 0 0 {name=l1109 lab=sln}
 C {devices/lab_pin.sym} 2720 1170 0 1 {name=l1110 lab=VDD}
 C {devices/lab_pin.sym} 2720 1200 0 1 {name=l1111 lab=VDD}
-T {SL driver: 16 compare gates (~10 fF) and ~10 fF of wire, < 0.15 ns} 2790 1180 0 0 0.2 0.2 {}
+T {SL driver: 0.64/1.26} 2790 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MBNA W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l1112 lab=slbn}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l1113 lab=kb}
@@ -219,13 +197,13 @@ C {devices/lab_pin.sym} 880 1600 0 0 {name=l1133 lab=PDB}
 C {devices/lab_pin.sym} 920 1570 0 1 {name=l1134 lab=VDD}
 C {devices/lab_pin.sym} 920 1600 0 1 {name=l1135 lab=VDD}
 T {SLB = not KEY and not KMASK and not PD} 990 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=MB1N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=MB1N W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1570 0 1 {name=l1136 lab=SLB}
 C {devices/lab_pin.sym} 1780 1600 0 0 {name=l1137 lab=slbn}
 C {devices/lab_pin.sym} 1820 1630 0 1 {name=l1138 lab=VSS}
 C {devices/lab_pin.sym} 1820 1600 0 1 {name=l1139 lab=VSS}
 T {SLB driver: as the SL driver} 1890 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 1600 0 0 {name=MB1P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1600 0 0 {name=MB1P W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 1630 0 1 {name=l1140 lab=SLB}
 C {devices/lab_pin.sym} 2680 1600 0 0 {name=l1141 lab=slbn}
 C {devices/lab_pin.sym} 2720 1570 0 1 {name=l1142 lab=VDD}

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {strobe_gen: the dummy word's own second-segment decision, the guard, STROBE, VALID and the resets} -600 -400 0 0 0.3 0.3 {}
-T {STROBE = guard-delayed dummy decision, held until EVAL falls; SAMPLE follows once the word latches have} -600 -370 0 0 0.3 0.3 {}
-T {regenerated; RUN and CHGB end after that (early reset);} -600 -340 0 0 0.3 0.3 {}
-T {VALID follows STROBE while CLK is high and holds it while CLK is low: high after MATCH latches, low at the next rise.} -600 -310 0 0 0.3 0.3 {}
+T {STROBE = guard-delayed dummy decision; it ends at DONE, four stages after the dummy word's own latch (mlsa2, fired} -600 -370 0 0 0.3 0.3 {}
+T {by STROBE) has captured its decision (DQ, design review F3); RUN and CHGB end at DONE too (early reset).} -600 -340 0 0 0.3 0.3 {}
+T {VALID follows DONE while CLK is high and holds it while CLK is low: high after every MATCH has captured, low at the next rise.} -600 -310 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -600 20 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -600 40 0 0 {name=p3 lab=VBP}
@@ -17,48 +17,49 @@ C {devices/ipin.sym} -600 100 0 0 {name=p6 lab=EVAL}
 C {devices/ipin.sym} -600 120 0 0 {name=p7 lab=STOP}
 C {devices/ipin.sym} -600 140 0 0 {name=p8 lab=STOPB}
 C {devices/ipin.sym} -600 160 0 0 {name=p9 lab=DML2}
-C {devices/opin.sym} -600 180 0 0 {name=p10 lab=RUN}
-C {devices/opin.sym} -600 200 0 0 {name=p11 lab=MLRST}
-C {devices/opin.sym} -600 220 0 0 {name=p12 lab=CHGB}
-C {devices/opin.sym} -600 240 0 0 {name=p13 lab=STROBE}
-C {devices/opin.sym} -600 260 0 0 {name=p14 lab=SAMPLE}
-C {devices/opin.sym} -600 280 0 0 {name=p15 lab=VALID}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MTAIL W=2 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/ipin.sym} -600 180 0 0 {name=p10 lab=DQ}
+C {devices/opin.sym} -600 200 0 0 {name=p11 lab=RUN}
+C {devices/opin.sym} -600 220 0 0 {name=p12 lab=MLRST}
+C {devices/opin.sym} -600 240 0 0 {name=p13 lab=CHGB}
+C {devices/opin.sym} -600 260 0 0 {name=p14 lab=STROBE}
+C {devices/opin.sym} -600 280 0 0 {name=p15 lab=EVALB}
+C {devices/opin.sym} -600 300 0 0 {name=p16 lab=VALID}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MTAIL W=4 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1000 lab=td}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1001 lab=VBP}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1002 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l1003 lab=VDD}
-T {dummy tail: as in mlsa2, 8 uA} 90 -20 0 0 0.2 0.2 {}
+T {dummy comparator tail: 4 units, ~13 to 19 uA over the bias range, so OUTD slews in ~0.2 ns} 90 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MTSW W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l1004 lab=cs}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l1004 lab=tx}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l1005 lab=MLRST}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l1006 lab=td}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l1007 lab=VDD}
-T {dummy tail switch: on for the whole race (not from STOP), so the pair is biased when DML2 steps} 990 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MPA W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {dummy tail switch: on from the race's start (not from STOP), so the pair is biased when DML2 steps} 990 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MPA W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l1008 lab=da}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l1009 lab=DML2}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l1010 lab=cs}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l1011 lab=VDD}
-T {dummy pair: the same as mlsa2, so its decision times the words'} 1890 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MPB W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {dummy pair: W*L = 1 um2, the same gate load on DML2 as a word's latch input on ML2} 1890 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MPB W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 30 0 1 {name=l1012 lab=OUTD}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l1013 lab=VREF}
 C {devices/lab_pin.sym} 2720 -30 0 1 {name=l1014 lab=cs}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l1015 lab=VDD}
-T {dummy pair, VREF side: as in mlsa2} 2790 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MLA W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {dummy pair, VREF side: as MPA} 2790 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MLA W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l1016 lab=da}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l1017 lab=da}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l1018 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l1019 lab=VSS}
-T {mirror diode: as in mlsa2} 90 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MLB W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror diode: 0.5/0.5, small for a quick OUTD} 90 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MLB W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 170 0 1 {name=l1020 lab=OUTD}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l1021 lab=da}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l1022 lab=VSS}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l1023 lab=VSS}
-T {mirror output: as in mlsa2} 990 180 0 0 0.2 0.2 {}
+T {mirror output: as MLA} 990 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MCLR W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l1024 lab=OUTD}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l1025 lab=STOPB}
@@ -161,150 +162,78 @@ C {devices/lab_pin.sym} 1780 1000 0 0 {name=l1089 lab=sn}
 C {devices/lab_pin.sym} 1820 970 0 1 {name=l1090 lab=VDD}
 C {devices/lab_pin.sym} 1820 1000 0 1 {name=l1091 lab=VDD}
 T {strobe latch output: minimum} 1890 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1000 0 0 {name=MS1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1000 0 0 {name=MS1N W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 970 0 1 {name=l1092 lab=strb}
 C {devices/lab_pin.sym} 2680 1000 0 0 {name=l1093 lab=STR}
-C {devices/lab_pin.sym} 2720 1030 0 1 {name=l1094 lab=VSS}
+C {devices/lab_pin.sym} 2720 1030 0 1 {name=l1094 lab=S_x}
 C {devices/lab_pin.sym} 2720 1000 0 1 {name=l1095 lab=VSS}
-T {STROBE buffer, first stage} 2790 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MS1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {strb = NAND(STR, DONEB): STROBE ends at DONE, before MLSO clears (series 0.64)} 2790 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MS1P W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l1096 lab=strb}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l1097 lab=STR}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l1098 lab=VDD}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l1099 lab=VDD}
-T {STROBE buffer, first stage} 90 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MS2N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {strb = NAND(STR, DONEB)} 90 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MS2N W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=l1100 lab=STROBE}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l1101 lab=strb}
 C {devices/lab_pin.sym} 920 1230 0 1 {name=l1102 lab=VSS}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l1103 lab=VSS}
 T {STROBE driver: 16 latch-fire NAND gates (~25 fF) and wire (~10 fF)} 990 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MS2P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MS2P W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l1104 lab=STROBE}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l1105 lab=strb}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l1106 lab=VDD}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l1107 lab=VDD}
 T {STROBE driver: 16 latch-fire NAND gates (~25 fF) and wire (~10 fF)} 1890 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1200 0 0 {name=MH0N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1170 0 1 {name=l1108 lab=d1}
-C {devices/lab_pin.sym} 2680 1200 0 0 {name=l1109 lab=STR}
-C {devices/lab_pin.sym} 2720 1230 0 1 {name=l1110 lab=VSS}
-C {devices/lab_pin.sym} 2720 1200 0 1 {name=l1111 lab=VSS}
-T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 2790 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MH0P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l1112 lab=d1}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l1113 lab=STR}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l1114 lab=VDD}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=l1115 lab=VDD}
-T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 90 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1400 0 0 {name=MH1N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1370 0 1 {name=l1116 lab=d2}
-C {devices/lab_pin.sym} 880 1400 0 0 {name=l1117 lab=d1}
-C {devices/lab_pin.sym} 920 1430 0 1 {name=l1118 lab=VSS}
-C {devices/lab_pin.sym} 920 1400 0 1 {name=l1119 lab=VSS}
-T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 990 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=MH1P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1430 0 1 {name=l1120 lab=d2}
-C {devices/lab_pin.sym} 1780 1400 0 0 {name=l1121 lab=d1}
-C {devices/lab_pin.sym} 1820 1370 0 1 {name=l1122 lab=VDD}
-C {devices/lab_pin.sym} 1820 1400 0 1 {name=l1123 lab=VDD}
-T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 1890 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1400 0 0 {name=MH2N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1370 0 1 {name=l1124 lab=d3}
-C {devices/lab_pin.sym} 2680 1400 0 0 {name=l1125 lab=d2}
-C {devices/lab_pin.sym} 2720 1430 0 1 {name=l1126 lab=VSS}
-C {devices/lab_pin.sym} 2720 1400 0 1 {name=l1127 lab=VSS}
-T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 2790 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MH2P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l1128 lab=d3}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l1129 lab=d2}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l1130 lab=VDD}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l1131 lab=VDD}
-T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 90 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MH3N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1570 0 1 {name=l1132 lab=STRD}
-C {devices/lab_pin.sym} 880 1600 0 0 {name=l1133 lab=d3}
-C {devices/lab_pin.sym} 920 1630 0 1 {name=l1134 lab=VSS}
-C {devices/lab_pin.sym} 920 1600 0 1 {name=l1135 lab=VSS}
-T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 990 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1600 0 0 {name=MH3P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1630 0 1 {name=l1136 lab=STRD}
-C {devices/lab_pin.sym} 1780 1600 0 0 {name=l1137 lab=d3}
-C {devices/lab_pin.sym} 1820 1570 0 1 {name=l1138 lab=VDD}
-C {devices/lab_pin.sym} 1820 1600 0 1 {name=l1139 lab=VDD}
-T {regeneration delay: 4 stages of L = 0.5, ~0.6 ns after STROBE} 1890 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1600 0 0 {name=MP1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1570 0 1 {name=l1140 lab=smpb}
-C {devices/lab_pin.sym} 2680 1600 0 0 {name=l1141 lab=STRD}
-C {devices/lab_pin.sym} 2720 1630 0 1 {name=l1142 lab=VSS}
-C {devices/lab_pin.sym} 2720 1600 0 1 {name=l1143 lab=VSS}
-T {SAMPLE buffer, first stage} 2790 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MP1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=l1144 lab=smpb}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l1145 lab=STRD}
-C {devices/lab_pin.sym} 20 1770 0 1 {name=l1146 lab=VDD}
-C {devices/lab_pin.sym} 20 1800 0 1 {name=l1147 lab=VDD}
-T {SAMPLE buffer, first stage} 90 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=MP2N W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1770 0 1 {name=l1148 lab=SAMPLE}
-C {devices/lab_pin.sym} 880 1800 0 0 {name=l1149 lab=smpb}
-C {devices/lab_pin.sym} 920 1830 0 1 {name=l1150 lab=VSS}
-C {devices/lab_pin.sym} 920 1800 0 1 {name=l1151 lab=VSS}
-T {SAMPLE driver: 16 MATCH flop clocks (~35 fF) and wire} 990 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1800 0 0 {name=MP2P W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1830 0 1 {name=l1152 lab=SAMPLE}
-C {devices/lab_pin.sym} 1780 1800 0 0 {name=l1153 lab=smpb}
-C {devices/lab_pin.sym} 1820 1770 0 1 {name=l1154 lab=VDD}
-C {devices/lab_pin.sym} 1820 1800 0 1 {name=l1155 lab=VDD}
-T {SAMPLE driver: 16 MATCH flop clocks (~35 fF) and wire} 1890 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1800 0 0 {name=MJ0N W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 1770 0 1 {name=l1156 lab=e1}
-C {devices/lab_pin.sym} 2680 1800 0 0 {name=l1157 lab=SAMPLE}
+C {devices/lab_pin.sym} 2680 1800 0 0 {name=l1157 lab=DQ}
 C {devices/lab_pin.sym} 2720 1830 0 1 {name=l1158 lab=VSS}
 C {devices/lab_pin.sym} 2720 1800 0 1 {name=l1159 lab=VSS}
-T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 2790 1780 0 0 0.2 0.2 {}
+T {done delay: 4 stages of L = 0.3 (~0.3 ns) from the dummy capture DQ, so every word has captured before STROBE ends and the early reset} 2790 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MJ0P W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=l1160 lab=e1}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l1161 lab=SAMPLE}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l1161 lab=DQ}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l1162 lab=VDD}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l1163 lab=VDD}
-T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 90 1980 0 0 0.2 0.2 {}
+T {done delay: 4 stages of L = 0.3 (~0.3 ns) from the dummy capture DQ, so every word has captured before STROBE ends and the early reset} 90 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 2000 0 0 {name=MJ1N W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1970 0 1 {name=l1164 lab=e2}
 C {devices/lab_pin.sym} 880 2000 0 0 {name=l1165 lab=e1}
 C {devices/lab_pin.sym} 920 2030 0 1 {name=l1166 lab=VSS}
 C {devices/lab_pin.sym} 920 2000 0 1 {name=l1167 lab=VSS}
-T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 990 1980 0 0 0.2 0.2 {}
+T {done delay: 4 stages of L = 0.3 (~0.3 ns) from the dummy capture DQ, so every word has captured before STROBE ends and the early reset} 990 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=MJ1P W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2030 0 1 {name=l1168 lab=e2}
 C {devices/lab_pin.sym} 1780 2000 0 0 {name=l1169 lab=e1}
 C {devices/lab_pin.sym} 1820 1970 0 1 {name=l1170 lab=VDD}
 C {devices/lab_pin.sym} 1820 2000 0 1 {name=l1171 lab=VDD}
-T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 1890 1980 0 0 0.2 0.2 {}
+T {done delay: 4 stages of L = 0.3 (~0.3 ns) from the dummy capture DQ, so every word has captured before STROBE ends and the early reset} 1890 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 2000 0 0 {name=MJ2N W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 1970 0 1 {name=l1172 lab=e3}
 C {devices/lab_pin.sym} 2680 2000 0 0 {name=l1173 lab=e2}
 C {devices/lab_pin.sym} 2720 2030 0 1 {name=l1174 lab=VSS}
 C {devices/lab_pin.sym} 2720 2000 0 1 {name=l1175 lab=VSS}
-T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 2790 1980 0 0 0.2 0.2 {}
+T {done delay: 4 stages of L = 0.3 (~0.3 ns) from the dummy capture DQ, so every word has captured before STROBE ends and the early reset} 2790 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MJ2P W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2230 0 1 {name=l1176 lab=e3}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l1177 lab=e2}
 C {devices/lab_pin.sym} 20 2170 0 1 {name=l1178 lab=VDD}
 C {devices/lab_pin.sym} 20 2200 0 1 {name=l1179 lab=VDD}
-T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 90 2180 0 0 0.2 0.2 {}
+T {done delay: 4 stages of L = 0.3 (~0.3 ns) from the dummy capture DQ, so every word has captured before STROBE ends and the early reset} 90 2180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 2200 0 0 {name=MJ3N W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 2170 0 1 {name=l1180 lab=DONE}
 C {devices/lab_pin.sym} 880 2200 0 0 {name=l1181 lab=e3}
 C {devices/lab_pin.sym} 920 2230 0 1 {name=l1182 lab=VSS}
 C {devices/lab_pin.sym} 920 2200 0 1 {name=l1183 lab=VSS}
-T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 990 2180 0 0 0.2 0.2 {}
+T {done delay: 4 stages of L = 0.3 (~0.3 ns) from the dummy capture DQ, so every word has captured before STROBE ends and the early reset} 990 2180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 2200 0 0 {name=MJ3P W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2230 0 1 {name=l1184 lab=DONE}
 C {devices/lab_pin.sym} 1780 2200 0 0 {name=l1185 lab=e3}
 C {devices/lab_pin.sym} 1820 2170 0 1 {name=l1186 lab=VDD}
 C {devices/lab_pin.sym} 1820 2200 0 1 {name=l1187 lab=VDD}
-T {hold delay: 4 stages ~0.4 ns so MATCH flops settle before reset and VALID} 1890 2180 0 0 0.2 0.2 {}
+T {done delay: 4 stages of L = 0.3 (~0.3 ns) from the dummy capture DQ, so every word has captured before STROBE ends and the early reset} 1890 2180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 2200 0 0 {name=ME0N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 2170 0 1 {name=l1188 lab=EVALB}
 C {devices/lab_pin.sym} 2680 2200 0 0 {name=l1189 lab=EVAL}
@@ -365,54 +294,30 @@ C {devices/lab_pin.sym} -20 2800 0 0 {name=l1225 lab=MLRST}
 C {devices/lab_pin.sym} 20 2770 0 1 {name=l1226 lab=VDD}
 C {devices/lab_pin.sym} 20 2800 0 1 {name=l1227 lab=VDD}
 T {RUN driver: 17 precharge PMOS gates (~30 fF)} 90 2780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2800 0 0 {name=MCNA W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 2770 0 1 {name=l1228 lab=chg}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2800 0 0 {name=MCNA W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2770 0 1 {name=l1228 lab=CHGB}
 C {devices/lab_pin.sym} 880 2800 0 0 {name=l1229 lab=RUNW}
 C {devices/lab_pin.sym} 920 2830 0 1 {name=l1230 lab=C_x}
 C {devices/lab_pin.sym} 920 2800 0 1 {name=l1231 lab=VSS}
-T {charge enable: RUN and not STOP} 990 2780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2800 0 0 {name=MCNB W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {CHGB = NAND(RUNW, STOPB) drives the 17 charge switches (~17 um of gate and wire, ~45 fF) itself: 2 um, one stage after STOP's inverse} 990 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2800 0 0 {name=MCNB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2770 0 1 {name=l1232 lab=C_x}
 C {devices/lab_pin.sym} 1780 2800 0 0 {name=l1233 lab=STOPB}
 C {devices/lab_pin.sym} 1820 2830 0 1 {name=l1234 lab=VSS}
 C {devices/lab_pin.sym} 1820 2800 0 1 {name=l1235 lab=VSS}
-T {charge enable: RUN and not STOP} 1890 2780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 2800 0 0 {name=MCPA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 2830 0 1 {name=l1236 lab=chg}
+T {CHGB = NAND(RUNW, STOPB): 2 um} 1890 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 2800 0 0 {name=MCPA W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2830 0 1 {name=l1236 lab=CHGB}
 C {devices/lab_pin.sym} 2680 2800 0 0 {name=l1237 lab=RUNW}
 C {devices/lab_pin.sym} 2720 2770 0 1 {name=l1238 lab=VDD}
 C {devices/lab_pin.sym} 2720 2800 0 1 {name=l1239 lab=VDD}
-T {charge enable: RUN and not STOP} 2790 2780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MCPB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3030 0 1 {name=l1240 lab=chg}
+T {CHGB = NAND(RUNW, STOPB): 2 um} 2790 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MCPB W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=l1240 lab=CHGB}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l1241 lab=STOPB}
 C {devices/lab_pin.sym} 20 2970 0 1 {name=l1242 lab=VDD}
 C {devices/lab_pin.sym} 20 3000 0 1 {name=l1243 lab=VDD}
-T {charge enable: RUN and not STOP} 90 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3000 0 0 {name=MC1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 2970 0 1 {name=l1244 lab=chgb1}
-C {devices/lab_pin.sym} 880 3000 0 0 {name=l1245 lab=chg}
-C {devices/lab_pin.sym} 920 3030 0 1 {name=l1246 lab=VSS}
-C {devices/lab_pin.sym} 920 3000 0 1 {name=l1247 lab=VSS}
-T {CHGB buffer, first stage} 990 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 3000 0 0 {name=MC1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 3030 0 1 {name=l1248 lab=chgb1}
-C {devices/lab_pin.sym} 1780 3000 0 0 {name=l1249 lab=chg}
-C {devices/lab_pin.sym} 1820 2970 0 1 {name=l1250 lab=VDD}
-C {devices/lab_pin.sym} 1820 3000 0 1 {name=l1251 lab=VDD}
-T {CHGB buffer, first stage} 1890 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 3000 0 0 {name=MC2N W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 2970 0 1 {name=l1252 lab=CHGB}
-C {devices/lab_pin.sym} 2680 3000 0 0 {name=l1253 lab=chgb1}
-C {devices/lab_pin.sym} 2720 3030 0 1 {name=l1254 lab=VSS}
-C {devices/lab_pin.sym} 2720 3000 0 1 {name=l1255 lab=VSS}
-T {CHGB driver: 17 charge switches of 2 um (~60 fF) and wire} 2790 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=MC2P W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3230 0 1 {name=l1256 lab=CHGB}
-C {devices/lab_pin.sym} -20 3200 0 0 {name=l1257 lab=chgb1}
-C {devices/lab_pin.sym} 20 3170 0 1 {name=l1258 lab=VDD}
-C {devices/lab_pin.sym} 20 3200 0 1 {name=l1259 lab=VDD}
-T {CHGB driver: 17 charge switches of 2 um (~60 fF) and wire} 90 3180 0 0 0.2 0.2 {}
+T {CHGB = NAND(RUNW, STOPB): 2 um} 90 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 3200 0 0 {name=MV0N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 3170 0 1 {name=l1260 lab=clkcb}
 C {devices/lab_pin.sym} 880 3200 0 0 {name=l1261 lab=CLKC}
@@ -426,17 +331,17 @@ C {devices/lab_pin.sym} 1820 3170 0 1 {name=l1266 lab=VDD}
 C {devices/lab_pin.sym} 1820 3200 0 1 {name=l1267 lab=VDD}
 T {local clock inverter: minimum} 1890 3180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 3200 0 0 {name=MVT1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 3170 0 1 {name=l1268 lab=DONE}
+C {devices/lab_pin.sym} 2720 3170 0 1 {name=l1268 lab=e2}
 C {devices/lab_pin.sym} 2680 3200 0 0 {name=l1269 lab=CLKC}
 C {devices/lab_pin.sym} 2720 3230 0 1 {name=l1270 lab=v}
 C {devices/lab_pin.sym} 2720 3200 0 1 {name=l1271 lab=VSS}
-T {VALID latch input, open while CLK is high: from DONE, so VALID rises after every MATCH} 2790 3180 0 0 0.2 0.2 {}
+T {VALID latch input, open while CLK is high: from e2, two stages after the dummy's capture DQ} 2790 3180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3400 0 0 {name=MVT1P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3430 0 1 {name=l1272 lab=DONE}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=l1272 lab=e2}
 C {devices/lab_pin.sym} -20 3400 0 0 {name=l1273 lab=clkcb}
 C {devices/lab_pin.sym} 20 3370 0 1 {name=l1274 lab=v}
 C {devices/lab_pin.sym} 20 3400 0 1 {name=l1275 lab=VDD}
-T {VALID latch input, open while CLK is high: from DONE, so VALID rises after every MATCH} 90 3380 0 0 0.2 0.2 {}
+T {VALID latch input, open while CLK is high: from e2, two stages after the dummy's capture DQ} 90 3380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 3400 0 0 {name=MV1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 3370 0 1 {name=l1276 lab=vb}
 C {devices/lab_pin.sym} 880 3400 0 0 {name=l1277 lab=v}
@@ -485,3 +390,21 @@ C {devices/lab_pin.sym} -20 3800 0 0 {name=l1305 lab=vb}
 C {devices/lab_pin.sym} 20 3770 0 1 {name=l1306 lab=VDD}
 C {devices/lab_pin.sym} 20 3800 0 1 {name=l1307 lab=VDD}
 T {VALID output: drives ~10 fF and a gate} 90 3780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 6000 0 0 {name=MS1M W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 5970 0 1 {name=lMS1Md lab=S_x}
+C {devices/lab_pin.sym} -20 6000 0 0 {name=lMS1Mg lab=e3}
+C {devices/lab_pin.sym} 20 6030 0 1 {name=lMS1Ms lab=VSS}
+C {devices/lab_pin.sym} 20 6000 0 1 {name=lMS1Mb lab=VSS}
+T {strb = NAND(STR, DONEB): e3 is DONEB, three stages after DQ} 90 5980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 6000 0 0 {name=MS1Q W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 6030 0 1 {name=lMS1Qd lab=strb}
+C {devices/lab_pin.sym} 880 6000 0 0 {name=lMS1Qg lab=e3}
+C {devices/lab_pin.sym} 920 5970 0 1 {name=lMS1Qs lab=VDD}
+C {devices/lab_pin.sym} 920 6000 0 1 {name=lMS1Qb lab=VDD}
+T {strb = NAND(STR, DONEB)} 990 5980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 7200 0 0 {name=MTSW2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 7230 0 1 {name=lMTSW2d lab=cs}
+C {devices/lab_pin.sym} -20 7200 0 0 {name=lMTSW2g lab=STR}
+C {devices/lab_pin.sym} 20 7170 0 1 {name=lMTSW2s lab=tx}
+C {devices/lab_pin.sym} 20 7200 0 1 {name=lMTSW2b lab=VDD}
+T {dummy tail switch, second: off once the strobe latch has set (STR), so the comparator draws no current for the rest of the search; as MTSW} 90 7180 0 0 0.2 0.2 {}

@@ -1,0 +1,413 @@
+# mlsa2: second-segment sense of one word, drawn in Magic (sky130A), one row of 3.4 um.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mlsa2.tcl
+# writes build/layout/mlsa2.mag and .gds.
+#
+# Left to right: the ML2 reset and Npass (MPASS) beside the ML2 pin; fire = NAND(STROBE, MLSO); the tail
+# (two fingers of 1 um) and the input pair on one strip, the tail at its ends; the latch (MXA, MXB over
+# MNA, MNB on shared gates, the resets of OA, OB, pa, pb); the capture latch MQ/MQB; the MATCH inverter.
+# The pair MPA/MPB (W 1, L 1 each) is two fingers of 0.5 um a side, A A | B B, each side's drain
+# between its own two fingers and cs at their outer ends, with a dummy finger at each end of the pair
+# whose gate, source and drain are all cs (see below): no dummy hangs on pa, pb, OA or OB.
+# Rails VSS (bottom) and VDD (top) on metal1, cs on a metal1 bar over the strip; metal1 runs across
+# the row, metal2 along it on tracks: 0.14 fire (0.585 at the NAND), 0.585 MQ, 1.325 MQB, 1.35 pa
+# under the pair, 1.60 pa and pb in the latch and OA past it (1.70), 2.135 OA, 2.25 ML2, 2.35 pb under
+# the pair (2.52 over the latch), 2.80 OB. VREF has a metal1 pad on its gate.
+set cell mlsa2
+
+drc off
+snap internal
+cellname rename (UNNAMED) $cell
+
+proc p {layer x1 y1 x2 y2} {
+  box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+  paint $layer
+}
+# a contact of 0.17 (mcon, pc) with its lower left corner at x y
+proc c17 {layer x y} {p $layer $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]}
+# poly contact at x y (lower left), with its poly and li (li beyond it up and down, or "h": sideways)
+proc pcon {x y {li v}} {
+  c17 pc $x $y
+  p poly [expr {$x - 0.05}] [expr {$y - 0.08}] [expr {$x + 0.22}] [expr {$y + 0.25}]
+  if {$li eq "h"} {
+    p li [expr {$x - 0.08}] $y [expr {$x + 0.25}] [expr {$y + 0.17}]
+  } else {
+    p li $x [expr {$y - 0.08}] [expr {$x + 0.17}] [expr {$y + 0.25}]
+  }
+}
+# li to metal1 to metal2, centred on x y; the pads are 0.32 square
+proc stack {x y {top m2}} {
+  c17 mcon [expr {$x - 0.085}] [expr {$y - 0.085}]
+  p m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+  if {$top eq "m1"} return
+  p via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+  p m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+# a diffusion strip from x0 between y1 and y2. Items: {c NAME} a contacted node (0.27 at an end,
+# 0.28 between gates), {w NAME W} a wider one, {g L NAME} a gate, {n W} a node without contact. P(NAME) is the contact's
+# (or gate's) left edge. Returns the strip's right end.
+proc strip {diff cont x0 y1 y2 items} {
+  global P
+  set x $x0
+  set n [llength $items]
+  for {set i 0} {$i < $n} {incr i} {
+    lassign [lindex $items $i] kind a b
+    switch $kind {
+      c {
+        set w [expr {$i == 0 || $i == $n - 1 ? 0.27 : 0.28}]
+        set cx [expr {$i == 0 ? $x + 0.045 : $x + 0.055}]
+        p $cont $cx [expr {$y1 + 0.06}] [expr {$cx + 0.17}] [expr {$y2 - 0.06}]
+        p li $cx [expr {$y1 - 0.02}] [expr {$cx + 0.17}] [expr {$y2 + 0.02}]
+        set P($a) $cx
+      }
+      g {
+        set w $a
+        p poly $x [expr {$y1 - 0.13}] [expr {$x + $w}] [expr {$y2 + 0.13}]
+        set P($b) $x
+      }
+      n {set w $a}
+      w {
+        set w $b
+        set cx [expr {$x + ($w - 0.17) / 2.0}]
+        p $cont $cx [expr {$y1 + 0.06}] [expr {$cx + 0.17}] [expr {$y2 - 0.06}]
+        p li $cx [expr {$y1 - 0.02}] [expr {$cx + 0.17}] [expr {$y2 + 0.02}]
+        set P($a) $cx
+      }
+    }
+    set x [expr {$x + $w}]
+  }
+  p $diff $x0 $y1 $x $y2
+  return $x
+}
+# a via1 with its pads, centred on x y; a metal2 track at y; a metal1 line at x
+proc via {x y} {
+  p via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+  p m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+  p m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+proc track {y x1 x2} {p m2 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]}
+proc vm1 {x y1 y2} {p m1 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2}
+# mcon on a node's contact (left edge x) at y, with a 0.23 x 0.29 metal1 pad
+proc nm1 {x y} {c17 mcon $x $y; p m1 [expr {$x - 0.03}] [expr {$y - 0.06}] [expr {$x + 0.20}] [expr {$y + 0.23}]}
+# a node's li taken to a rail, with its mcon under the rail
+proc tovdd {x} {p li $x 3.0 [expr {$x + 0.17}] 3.36; c17 mcon $x 3.17}
+proc tovss {x} {p li $x 0.04 [expr {$x + 0.17}] 0.4; c17 mcon $x 0.06}
+# well taps: an ntap under VDD and a ptap over VSS at x
+proc taps {x} {
+  p nsd $x 2.62 [expr {$x + 0.25}] 3.04
+  p nsc [expr {$x + 0.04}] 2.745 [expr {$x + 0.21}] 2.915
+  p li [expr {$x + 0.04}] 2.665 [expr {$x + 0.21}] 3.36
+  c17 mcon [expr {$x + 0.04}] 3.17
+  p psd $x 0.36 [expr {$x + 0.25}] 0.78
+  p psc [expr {$x + 0.04}] 0.485 [expr {$x + 0.21}] 0.655
+  p li [expr {$x + 0.04}] 0.04 [expr {$x + 0.21}] 0.735
+  c17 mcon [expr {$x + 0.04}] 0.06
+}
+# a port's label on metal; class input, output or bidirectional; use signal, power or ground
+proc label_pin {name layer x1 y1 x2 y2 n {class input} {use signal}} {
+  box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+  label $name c $layer
+  port make $n
+  port class $class
+  port use $use
+}
+
+
+# ---------------------------------------------------------------- ML2 reset and Npass
+# NMOS diffusion 0.36 to 0.78 (W 0.42); PMOS down from 3.04 (W 0.42 from 2.62, 0.84 from 2.20, 1 from 2.04)
+taps 0.30
+# VSS | MRST2 | ML2 | MPASS | ML1: the ML2 node between the reset and Npass, its pin beside it
+p ndiff 0.82 0.36 2.04 0.78
+p poly 1.09 0.23 1.24 0.91
+p poly 1.62 0.23 1.77 1.40
+p ndc 0.865 0.42 1.035 0.72; p li 0.865 0.34 1.035 0.80
+p ndc 1.295 0.42 1.465 0.72; p li 1.295 0.34 1.465 0.80
+p ndc 1.825 0.42 1.995 0.72; p li 1.825 0.34 1.995 0.80
+tovss 0.865
+# MLRST on the reset's gate, out to the left on li
+pcon 0.94 1.06
+p poly 0.89 0.98 1.24 1.31
+p poly 1.09 0.90 1.24 1.0
+p li 0.60 1.06 1.11 1.23
+c17 mcon 0.62 1.06
+p m1 0.56 1.0 0.85 1.29
+# ML2 up to its track; ML1 on a stack at its node
+nm1 1.295 0.50
+vm1 1.38 0.70 2.1
+via 1.38 2.25
+stack 1.91 0.70
+
+# ---------------------------------------------------------------- fire = NAND(STROBE, MLSO)
+strip ndiff ndc 2.31 0.36 0.78 {{c VSn} {g 0.15 gTNB} {n 0.28} {g 0.15 gTNA} {c FIn}}
+strip pdiff pdc 2.31 2.62 3.04 {{c VPa} {g 0.15 gTPB} {c FIp} {g 0.15 gTPA} {c VPb}}
+tovss $P(VSn); tovdd $P(VPa); tovdd $P(VPb)
+foreach g {gTNB gTNA} {p poly $P($g) 0.9 [expr {$P($g) + 0.15}] 2.5}
+# MLSO: Npass's gate and the NAND's MLSO gates on one poly bar
+p poly 1.62 1.36 [expr {$P(gTNB) + 0.15}] 1.69
+c17 pc 2.09 1.44
+p li 2.01 1.44 2.34 1.61
+c17 mcon 2.09 1.44
+p m1 2.03 1.38 2.32 1.67
+# STROBE, out to the right on li
+set x [expr {$P(gTNA) - 0.01}]
+c17 pc $x 1.19
+p poly [expr {$x - 0.05}] 1.11 [expr {$x + 0.22}] 1.44
+p li [expr {$x - 0.08}] 1.19 [expr {$x + 0.60}] 1.36
+c17 mcon [expr {$x + 0.43}] 1.19
+p m1 [expr {$x + 0.37}] 1.13 [expr {$x + 0.66}] 1.42
+set strobe [list [expr {$x + 0.37}] 1.13 [expr {$x + 0.66}] 1.42]
+# fire: the PMOS drain down to the NMOS drain, and out on its track
+stack [expr {$P(FIn) + 0.085}] 0.585
+nm1 $P(FIp) 2.72
+p m1 [expr {$P(FIp) - 0.03}] 0.425 [expr {$P(FIp) + 0.20}] 2.95
+p m1 [expr {$P(FIp) - 0.03}] 0.425 [expr {$P(FIn) + 0.245}] 0.745
+
+# ---------------------------------------------------------------- tail and input pair
+# One strip from VDD to VDD: the tail's fingers (W 1, gate fire) at its ends and the pair between
+# them, two fingers of W 0.5 L 1 a side, its right half the mirror of its left half:
+#   VDD | MTAIL | cs | D | cs | A | pa | A | cs | B | pb | B | cs | D | cs | MTAIL | VDD
+# Every pair finger has cs at its outer terminal, and each drain, pa or pb, lies between its own
+# input's two fingers only. The dummies D keep every pair finger between two gates of L 1 at the
+# same pitch; they stand between cs and cs with their gates on cs too (LVS drops them), so no dummy
+# loads pa, pb, OA or OB. A and B have the same diffusion, the same neighbours (the outer finger a
+# dummy and its twin, the inner one its twin and the other input's finger) and the same gate wiring,
+# mirrored; their drains' feeds take different routes to the latch but load pa and pb alike (see the
+# latch). The tails' diffusion is W 1 to 0.265 past their gates, then the pair's W 0.5, 0.075 clear
+# of the dummies' poly.
+strip pdiff pdc 3.70 2.04 3.04 {{c VT1} {g 0.15 gT1} {n 0.265}}
+set x [strip pdiff pdc [expr {$P(gT1) + 0.22}] 2.54 3.04 {{c cT1} {g 1.0 DL} {c s1} {g 1.0 A1} {c pa}
+  {g 1.0 A2} {c s2} {g 1.0 B1} {c pb} {g 1.0 B2} {c s3} {g 1.0 DR} {c cT2}}]
+set xt [expr {$x - 0.195}]
+strip pdiff pdc $xt 2.04 3.04 {{n 0.265} {g 0.15 gT2} {c VT2}}
+tovdd $P(VT1); tovdd $P(VT2)
+# the tails' gates contacted under them (the second's contact moved in, away from the latch's pa),
+# down to fire
+foreach {g d} {gT1 0 gT2 -0.3} {
+  set x [expr {$P($g) - 0.01 + $d}]
+  pcon $x 1.45
+  p poly [expr {min($x, $P($g))}] 1.52 [expr {$P($g) + 0.15}] 1.70
+  p poly $P($g) 1.52 [expr {$P($g) + 0.15}] 1.92
+  c17 mcon $x 1.45
+  p m1 [expr {$x - 0.03}] 0.5 [expr {$x + 0.20}] 1.68
+  via [expr {$x + 0.085}] 0.585
+}
+# every gate on its own bar under the strip, contacted in its middle
+foreach g {DL A1 A2 B1 B2 DR} {
+  p poly $P($g) 1.97 [expr {$P($g) + 1.0}] 2.465
+  set gx($g) [expr {$P($g) + 0.5}]
+  pcon [expr {$gx($g) - 0.085}] 2.05
+}
+# cs: its five contacts on a metal1 bar over the strip; the dummies' gates on li up over them to it
+foreach n {cT1 s1 s2 s3 cT2} {c17 mcon $P($n) 2.72}
+foreach g {DL DR} {
+  p li [expr {$gx($g) - 0.085}] 2.05 [expr {$gx($g) + 0.085}] 2.96
+  c17 mcon [expr {$gx($g) - 0.085}] 2.72
+}
+p m1 [expr {$P(cT1) - 0.06}] 2.67 [expr {$P(cT2) + 0.23}] 2.96
+# the A gates joined on poly under pa's drop, the B gates under pb's; ML2 on the outer A gate, on its
+# track from the pin, and VREF on the outer B gate
+foreach {g h} {A1 A2 B1 B2} {p poly $gx($g) 1.97 $gx($h) 2.12}
+foreach g {A1 B2} {p li [expr {$gx($g) - 0.085}] 2.05 [expr {$gx($g) + 0.085}] 2.345}
+stack $gx(A1) 2.25
+track 2.25 1.22 [expr {$gx(A1) + 0.16}]
+stack $gx(B2) 2.25 m1
+# pa and pb: li down from the drain between its gates' bars, below the cs bar, and metal1 to its feed
+# (see the latch)
+foreach {n y} {pa 1.35 pb 2.35} {
+  p li $P($n) 2.25 [expr {$P($n) + 0.17}] 2.6
+  nm1 $P($n) 2.30
+  vm1 [expr {$P($n) + 0.085}] $y 2.4
+  via [expr {$P($n) + 0.085}] $y
+}
+
+# ---------------------------------------------------------------- the latch
+# NMOS: pa | MRPA | VSS | MRA | OA | MNA | VSS | MNB | OB | MRB | VSS | MRPB | pb
+# PMOS: OA | MXA | pa  and  pb | MXB | OB, MXA over MNA (gate OB), MXB over MNB (gate OA)
+set xl [expr {$xt + 0.70}]
+strip ndiff ndc $xl 0.36 0.78 {{c paN} {g 0.15 gRPA} {c VS1} {g 0.15 gRA} {c OAn} {g 0.15 gNA}
+  {w VS2 0.81} {g 0.15 gNB} {c OBn} {g 0.15 gRB} {c VS3} {g 0.15 gRPB} {c pbN}}
+strip pdiff pdc [expr {$P(gNA) - 0.27}] 2.20 3.04 {{c OAp} {g 0.15 gXA} {c paX}}
+strip pdiff pdc [expr {$P(gNB) - 0.27}] 2.20 3.04 {{c pbX} {g 0.15 gXB} {c OBp}}
+foreach n {VS1 VS2 VS3} {tovss $P($n)}
+foreach g {gNA gNB} {p poly $P($g) 0.9 [expr {$P($g) + 0.15}] 2.1}
+# OA and OB: metal1 columns NMOS to PMOS
+foreach {n m} {OAn OAp OBn OBp} {
+  nm1 $P($n) 0.50; nm1 $P($m) 2.40
+  p m1 [expr {$P($n) - 0.03}] 0.44 [expr {$P($n) + 0.20}] 2.63
+}
+# cross-coupling on li: OA to the gate of MXB/MNB, OB to the gate of MXA/MNA
+pcon [expr {$P(gNB) - 0.01}] 1.25
+c17 mcon $P(OAn) 1.25
+p li $P(OAn) 1.25 [expr {$P(gNB) + 0.16}] 1.42
+pcon [expr {$P(gNA) - 0.01}] 1.70
+c17 mcon $P(OBn) 1.70
+p li [expr {$P(gNA) - 0.01}] 1.70 [expr {$P(OBn) + 0.17}] 1.87
+# fire on the resets: MRPA+MRA and MRB+MRPB on poly bars, contacts over their VSS nodes
+foreach {a b n} {gRPA gRA VS1 gRB gRPB VS3} {
+  p poly $P($a) 0.89 [expr {$P($b) + 0.15}] 1.22
+  pcon $P($n) 0.97 h
+  c17 mcon $P($n) 0.97
+  p m1 [expr {$P($n) - 0.03}] 0.5 [expr {$P($n) + 0.20}] 1.20
+  via [expr {$P($n) + 0.085}] 0.585
+}
+# fire on its track: at 0.585 from the NAND to the first tail, then low over the VSS rail, away from
+# pa and pb, to the second tail and the resets
+track 0.585 [expr {$P(FIn) - 0.075}] [expr {$P(gT1) + 0.235}]
+track 0.14 [expr {$P(gT1) + 0.005}] [expr {$P(VS3) + 0.155}]
+foreach x [list [expr {$P(gT1) + 0.075}] [expr {$P(gT2) - 0.225}] $P(VS1) $P(VS3)] {
+  p m2 [expr {$x - 0.07}] 0.14 [expr {$x + 0.07}] 0.5
+}
+# pa and pb: in the latch, each node's two drains on metal1 columns to a link at 1.60, pa's from paN to
+# paX and pb's from pbX to pbN, mirror images. The feeds from the pair keep apart from each other and
+# from fire: pa's at 1.35 under the pair, up to its link before the latch; pb's at 2.35 under the
+# strip, up to 2.52 over the latch's left half (clear of OA's via and track) to pbX. pb's feed passes
+# pa's end of the latch, pa's is longer under the pair; signoff extract puts pa and pb within 3% of
+# each other.
+foreach n {paN paX pbX pbN} {
+  if {[string index $n 2] eq "N"} {nm1 $P($n) 0.50; set y0 0.5} else {nm1 $P($n) 2.40; set y0 2.6}
+  vm1 [expr {$P($n) + 0.085}] [expr {min(1.60, $y0)}] [expr {max(1.60, $y0)}]
+  via [expr {$P($n) + 0.085}] 1.60
+}
+track 1.60 [expr {$P(pbX) - 0.075}] [expr {$P(pbN) + 0.245}]
+set xk [expr {$P(paN) - 0.30}]
+track 1.35 [expr {$P(pa) - 0.075}] [expr {$xk + 0.07}]
+p m2 [expr {$xk - 0.07}] 1.28 [expr {$xk + 0.07}] 1.67
+track 1.60 [expr {$xk - 0.07}] [expr {$P(paX) + 0.245}]
+set xj [expr {$P(paN) + 0.22}]
+set xb [expr {$P(pbX) + 0.045}]
+track 2.35 [expr {$P(pb) - 0.075}] [expr {$xj + 0.07}]
+p m2 [expr {$xj - 0.07}] 2.28 [expr {$xj + 0.07}] 2.59
+track 2.52 [expr {$xj - 0.07}] $xb
+via $xb 2.52
+# OA and OB out to the capture latch
+via [expr {$P(OAn) + 0.085}] 2.135
+p m1 [expr {$P(OBn) - 0.03}] 2.40 [expr {$P(OBn) + 0.20}] 2.96
+via [expr {$P(OBn) + 0.085}] 2.80
+
+# ---------------------------------------------------------------- capture latch and MATCH
+# MQ = NOR(OA, RSA.RSB, MQB) as one complex gate, its columns MQB, RSA, RSB | OA:
+#   PMOS MQ | P4 | Qp2   Qp2 | P2 | Qp1 | P3 | Qp2   and   Qp1 | P1 | VDD (P2, P3 on a narrower strip)
+#   NMOS VSS | N4 | MQ | N2 | Qx | N3 | VSS | N1 | MQ
+# (0.35 clear of the latch, away from pb's column)
+set xq [expr {$xl + 4.26}]
+strip pdiff pdc $xq 2.20 3.04 {{c MQp} {g 0.15 c2} {c Qp2a}}
+strip pdiff pdc [expr {$xq + 0.96}] 2.62 3.04 {{c Qp2c} {g 0.15 c3} {c Qp1y} {g 0.15 c4} {c Qp2b}}
+strip pdiff pdc [expr {$xq + 2.35}] 2.20 3.04 {{c Qp1x} {g 0.15 c1} {c VDq}}
+strip ndiff ndc $xq 0.36 0.78 {{c VSa} {g 0.15 c2n} {w MQb 0.81} {g 0.15 c3n} {n 0.28} {g 0.15 c4n}
+  {w VSw 0.81} {g 0.15 c1n} {c MQc}}
+tovss $P(VSa); tovss $P(VSw); tovdd $P(VDq)
+foreach g {c1 c2} {p poly $P($g) 0.9 [expr {$P($g) + 0.15}] 2.1}
+foreach g {c3 c4} {p poly $P($g) 0.9 [expr {$P($g) + 0.15}] 2.5}
+# MQ: both NMOS drains and the PMOS drain (through li to the left) on the track at 0.585
+stack [expr {$P(MQb) + 0.085}] 0.585
+stack [expr {$P(MQc) + 0.085}] 0.585
+set x [expr {$P(MQp) - 0.345}]
+p li $x 2.18 [expr {$P(MQp) + 0.17}] 2.35
+c17 mcon $x 2.18
+p m1 [expr {$x - 0.03}] 0.5 [expr {$x + 0.20}] 2.41
+via [expr {$x + 0.085}] 0.585
+track 0.585 [expr {$x - 0.075}] [expr {$P(MQc) + 0.245}]
+# Qp2 and Qp1 on metal1 over the PMOS strips
+foreach n {Qp2a Qp2c Qp2b} {c17 mcon $P($n) 2.72}
+p m1 [expr {$P(Qp2a) - 0.06}] 2.69 [expr {$P(Qp2b) + 0.23}] 2.92
+p li $P(Qp1y) 2.22 [expr {$P(Qp1y) + 0.17}] 2.62
+c17 mcon $P(Qp1y) 2.30; c17 mcon $P(Qp1x) 2.30
+p m1 [expr {$P(Qp1y) - 0.06}] 2.27 [expr {$P(Qp1x) + 0.23}] 2.50
+# MQB (from the NOR below) on the track at 1.325; RSA and RSB pins; OA from its track
+set x [expr {$P(c2) - 0.01}]
+pcon $x 1.24
+stack [expr {$x + 0.085}] 1.325
+set x [expr {$P(c3) - 0.01}]
+pcon $x 1.75
+c17 mcon $x 1.75
+p m1 [expr {$x - 0.06}] 1.69 [expr {$x + 0.23}] 1.98
+set rsa [list [expr {$x - 0.06}] 1.69 [expr {$x + 0.23}] 1.98]
+set x [expr {$P(c4) - 0.01}]
+pcon $x 1.24
+c17 mcon $x 1.24
+p m1 [expr {$x - 0.06}] 1.18 [expr {$x + 0.23}] 1.47
+set rsb [list [expr {$x - 0.06}] 1.18 [expr {$x + 0.23}] 1.47]
+set x [expr {$P(c1) - 0.01}]
+pcon $x 1.62
+stack [expr {$x + 0.085}] 1.70
+set xo [expr {$P(Qp2b) + 0.36}]
+track 2.135 [expr {$P(OAn) - 0.075}] [expr {$xo + 0.07}]
+p m2 [expr {$xo - 0.07}] 1.63 [expr {$xo + 0.07}] 2.205
+track 1.70 [expr {$xo - 0.07}] [expr {$x + 0.245}]
+
+# MQB = NOR(MQ, OB) and MATCH = NOT MQB (two fingers each way):
+#   PMOS MQB | P(MQ) | . | P(OB) | VDD | P | MATCH | P | VDD
+#   NMOS MQB | N(MQ) | VSS | N(OB) | MQB    VSS | N | MATCH | N | VSS
+set xm [expr {$xq + 3.31}]
+strip pdiff pdc $xm 2.20 3.04 {{c MBp} {g 0.15 c5} {n 0.28} {g 0.15 c6} {w VDb 0.81} {g 0.15 c7}
+  {c MTp} {g 0.15 c8} {c VDc}}
+strip ndiff ndc $xm 0.36 0.78 {{c MBn} {g 0.15 c5n} {c VSf} {g 0.15 c6n} {c MBn2}}
+strip ndiff ndc [expr {$P(c7) - 0.27}] 0.36 0.78 {{c VSg} {g 0.15 c7n} {c MTn} {g 0.15 c8n} {c VSh}}
+foreach n {VDb VDc} {tovdd $P($n)}
+foreach n {VSf VSg VSh} {tovss $P($n)}
+foreach g {c5 c6 c7 c8} {p poly $P($g) 0.9 [expr {$P($g) + 0.15}] 2.1}
+# MQB: metal1 from the PMOS drain to both NMOS drains, and up to its track
+nm1 $P(MBn) 0.50; nm1 $P(MBp) 2.40; nm1 $P(MBn2) 0.50
+p m1 [expr {$P(MBn) - 0.03}] 0.44 [expr {$P(MBn) + 0.20}] 2.63
+p m1 [expr {$P(MBn) - 0.03}] 0.44 [expr {$P(MBn2) + 0.20}] 0.73
+via [expr {$P(MBn) + 0.085}] 1.325
+track 1.325 [expr {$P(c2) - 0.085}] [expr {$P(MBn) + 0.245}]
+# MQ on li from the complex gate's NMOS drain to the NOR's gate
+set x [expr {$P(c5) - 0.01}]
+pcon $x 1.06
+p li $P(MQc) 0.80 [expr {$P(MQc) + 0.17}] 1.23
+p li $P(MQc) 1.06 [expr {$x + 0.17}] 1.23
+# OB from its track over the PMOS strip down to the NOR's gate
+set x [expr {$P(c6) - 0.01}]
+pcon $x 1.62
+c17 mcon $x 1.62
+p m1 [expr {$x - 0.03}] 1.56 [expr {$x + 0.20}] 1.85
+vm1 [expr {$x + 0.085}] 1.6 2.8
+via [expr {$x + 0.085}] 2.80
+track 2.80 [expr {$P(OBn) - 0.075}] [expr {$x + 0.245}]
+# MATCH: both MQB fingers on a poly bar under the output column, fed on li from the NOR's drain
+p poly $P(c7) 0.89 [expr {$P(c8) + 0.15}] 1.22
+c17 pc $P(MTn) 0.97
+p li $P(MBn2) 0.80 [expr {$P(MBn2) + 0.17}] 1.14
+p li $P(MBn2) 0.97 [expr {$P(MTn) + 0.25}] 1.14
+nm1 $P(MTn) 0.50; nm1 $P(MTp) 2.40
+p m1 [expr {$P(MTn) - 0.03}] 0.44 [expr {$P(MTn) + 0.20}] 2.63
+
+# ---------------------------------------------------------------- taps, wells, rails
+set e [expr {$P(VDc) + 0.215}]
+taps [expr {$e + 0.27}]
+set w [expr {$e + 0.82}]
+p nwell 0.12 1.86 [expr {$w - 0.12}] 3.40
+p m1 0 0 $w 0.28
+p m1 0 3.12 $w 3.40
+
+# ---------------------------------------------------------------- pins
+label_pin VDD m1 0 3.12 $w 3.40 1 bidirectional power
+label_pin VSS m1 0 0 $w 0.28 2 bidirectional ground
+label_pin VREF m1 [expr {$gx(B2) - 0.16}] 2.09 [expr {$gx(B2) + 0.16}] 2.41 3
+label_pin MLRST m1 0.56 1.0 0.85 1.29 4
+label_pin MLSO m1 2.03 1.38 2.32 1.67 5
+label_pin STROBE m1 {*}$strobe 6
+label_pin RSA m1 {*}$rsa 7
+label_pin RSB m1 {*}$rsb 8
+label_pin ML1 m2 1.75 0.54 2.07 0.86 9 bidirectional
+label_pin ML2 m2 1.22 2.09 1.54 2.41 10 bidirectional
+label_pin MATCH m1 [expr {$P(MTn) - 0.03}] 0.44 [expr {$P(MTn) + 0.20}] 2.63 11 output
+
+# ---------------------------------------------------------------- check and write
+select top cell
+drc on
+drc style drc(full)
+drc check
+drc catchup
+set count [drc list count total]
+puts "$cell: [format %.3f $w] x 3.400 um, DRC errors (full rules): $count"
+foreach {why boxes} [drc listall why] {
+  puts "  $why: [llength $boxes]"
+  foreach b $boxes {puts "    [lmap v $b {expr {$v / 200.0}}]"}
+}
+file mkdir build/layout
+cd build/layout
+save $cell
+gds write $cell.gds
+cd ../..
+quit -noprompt

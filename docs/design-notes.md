@@ -46,7 +46,9 @@ named `dev_*` were design-time decks outside the project's benches.
    which the diode's own current is compared with IBIAS and drives a 32-unit
    boost bank onto VBP (a servo); the diode takes VBP over at the window's end.
    VBP settles in 11 to 16 ns. This servo is a feedback loop: its stability row
-   is still to be written (signoff/pending).
+   (`bias_servo`: the loop broken at MD's gate in .ac by double injection, the
+   window held open) reads 63 to 73 degrees over the five corners (runs bw2_*,
+   2026-12-23, schematic).
 9. **I1 was 3.3 x IBIAS, not 4.** Each word's charge switch drops 23 mV at
    16 uA and the diode had none. Fix: four copies of that switch in series in
    the diode's source (the same drop at a quarter of the current).
@@ -81,7 +83,7 @@ named `dev_*` were design-time decks outside the project's benches.
    (a + b + |a - b|) / 2; a wrong latched decision sets delta_mv to 0 with `if`.
 18. **`>` and `<` in `.control` are redirections.** (write_col) Fix: `gt`, `lt`.
 
-19. **Write-data latches: a hold race, found and not yet mended.** (search_pattern
+19. **Write-data latches: a hold race** (mended: entry 23). (search_pattern
    in the CI run of 2026-12-22: 28 wrong bits at tt, 32 at ss_cold, 63 at
    sf_cold, 0 at ff_hot) The errors are missed and false matches scattered over
    words, none at the fast corner: the signature of a hold race. The bitline
@@ -95,16 +97,16 @@ named `dev_*` were design-time decks outside the project's benches.
    one gate from the pin, as KG. Tried together with the change of entry 20 in a
    second CI run (2026-12-23 00:40): the pattern got worse (102 wrong bits at tt,
    66 at ff_hot, several searches reading all 16 words as matches); both changes
-   were reverted, and the cause of that is not found yet. Still to mend.
+   were reverted (see entry 23).
 
-20. **MATCH flops sample the sense latch with no set-up margin at ss_cold.** (margin,
+20. **MATCH flops sample the sense latch with no set-up margin at ss_cold** (mended: entry 24). (margin,
    ss_cold, 30 samples, CI run of 2026-12-22) In most samples one to three words
    that match read 0, although word 0's ML2 stood at ~800 mV against VREF's 100 mV
    at the strobe; only misses, never false matches. SAMPLE comes four long-channel
    stages after STROBE, while the fired latch, its buffer and the NOR take about as
    long: the flop sees DM still at its reset value when mismatch slows a word's
    path (inferred from the misses; not yet seen in a waveform). The nominal run at ss_cold passed. Tried: SAMPLE six long-channel stages after STROBE instead of four,
-   and a 3 um latch tail; reverted with entry 19's change (see there). Still to mend.
+   and a 3 um latch tail; reverted with entry 19's change (see there); mended by capture on completion (entry 24).
 
 ## Energy (search_pattern, tt, schematic)
 
@@ -115,13 +117,78 @@ named `dev_*` were design-time decks outside the project's benches.
     early reset), at the CLK fall 0.5 to 1.9 pJ (the key latches open and the
     searchlines move to the next key), and 0.42 pJ in the rest of the low phase,
     against 0.12 pJ after a write cycle: ~14 uA more flows for ~11 ns after a
-    search, which is not found yet. Not yet attempted: the row stays pending.
+    search. Not found as such: after entries 24 to 29 the low phase after a search draws 0.065 pJ above
+    the bias (compare-only core, tt), as an idle cycle does. Attempts: entries 28 and 29.
 
 ## Simulation cost
 
-22. **ngspice's netlist expansion grows with the square of the device count.**
-    (scaling decks, tt) 1,000 kit MOS took 17.6 s to expand, 2,000 took 66.6 s:
-    each kit MOS is a subcircuit with its own copies of 48 binned models. The
-    whole core (~6,700 MOS) spends ~13 minutes in expansion alone, so only the
-    search pattern and the standby bench use it; delay, wake and margin use the
-    compare-only core view (~2,700 MOS) without the write path.
+22. **Where a whole-core run's time goes** (corrected). An earlier scaling test read netlist expansion as
+    growing with the square of the device count; measured on the whole core at tt (7,004 kit MOS, 1.27 us of
+    the search pattern; kit and tool notes, "Simulation cost"), load, expansion and parse take 2 to 4 % of a
+    run and the transient 97 %, and memory, ~0.7 MB a kit MOS, is what limits parallel runs. KLU (`.options
+    klu` through the configuration's `[spice] options`) made the whole core 2.26x faster; gear costs ~1.5x
+    of that; a whole-core search pattern now takes 18 to 20 minutes (runs sp_tt, sp_ss_cold, sp_sf_cold of
+    2026-12-23). The compare-only core still serves delay, wake and margin, because every kit MOS costs
+    memory and time, not because of expansion.
+
+## Second landing (2026-12-23): function, capture, bias, energy
+
+Runs named here are `signoff sim ... --out build/signoff/NAME` of 2026-12-23 on the schematic unless said
+otherwise; each row's figures of record are the CI run's (README).
+
+23. **Write-data latches: the hold race mended** (design review F1, entry 19). The data latches in bl_driver
+    now close on WDG = NOR3(CLK, WCLK, NAND2(WE, PDB)) (clk_gate): CLK closes them one gate from the pin,
+    and WCLK keeps them closed until the wordline has fallen. The search pattern read 0 wrong bits at tt,
+    ss_cold and sf_cold (runs sp_tt, sp_ss_cold, sp_sf_cold) where it read 28, 32 and 63. The attempt of
+    entry 19 (NOR2 of CLK alone) reopened the latches at the CLK fall while WCLK was still high, and that run
+    used the trapezoidal method at reltol 2e-3, whose own errors (design review F2) were mixed into its
+    count; it was not re-run.
+24. **MATCH captured by completion** (design review F3, entry 20). The MATCH flops clocked by SAMPLE, a
+    fixed delay after STROBE, are gone. mlsa2 ends in a capture latch set by the fired latch's OB (ML2 above
+    VREF) and cleared by its OA, or at STROBE by RSA AND RSB (a word: STROBE with MLSO low, design review R1),
+    so MATCH moves when the latch has decided, however slowly. The dummy word carries the same mlsa2 (MLSO =
+    STOP; cleared between searches by MLRST AND EVALB); its capture DQ, four stages later, is DONE, which ends
+    STROBE (before any MLSO clears) and starts the early reset; VALID follows two stages after DQ. The margin
+    bench read 705 to 898 mV over 30 samples at ss_cold and ff_hot with 0 wrong latched bits (run mg_1),
+    where 8 of 30 ss_cold samples had failed.
+25. **Gear and KLU in every simulation** (design review F2). The configuration's `[spice] options` set
+    reltol 1e-3 (the kit's), method=gear and KLU; the decks' own `.options reltol=2e-3` are gone.
+    search_delay at ss_cold, which the trapezoidal method had passed at 7.20 ns while MATCH0 never rose, now
+    decides correctly (6.81 ns in the first run with the capture latch, sd_ss_1).
+26. **I1 was 28 % high.** bias_mirror's diode still had four copies of the charge switch in its source (entry
+    9) after the switch had moved to M1's drain side (entry 1): I1 read 19.0 to 23.3 uA against 16 once
+    bias_wake loaded VBP as the core does (design review F7). Fix: the diode's, the servo PMOS's and the
+    boost bank's sources go straight to VDD; I1 reads 14.9 to 16.0 uA over the five corners (runs bw2_*).
+27. **The dummy's lead was twice a word's ML1.** From the ML1 slopes (compare-only core, tt), a word's ML1 is
+    ~8 fF, not the 20 fF of the plan, so the 2 x 2 um MIM (~9 fF) made the dummy +110 %: the race ran twice
+    as long as needed and every matched ML1 overshot to ~1.3 V. Fix: a 1.2 x 1.2 um MIM; with the drawn wire
+    to it the dummy ML1 carries ~45 % more than a word's (design review R2 asks ~35 to 40 % from the 4-sigma
+    spread); the 300-sample record (`make lead-300`) is the test.
+28. **Energy, attempt 1** (5.27 pJ at tt, run sp_tt, against 4 pJ). Shorter race and cheaper control nets:
+    the lead of entry 27; the charge switch 2 -> 1 um (half the CHGB load); CHGB driven by the NAND of RUNW and
+    STOPB itself, one stage after STOPB instead of three; the dummy comparator 4 units of tail with L = 0.5
+    devices (STROBE 0.3 to 0.6 ns earlier); VALID two stages after DQ; Npass, the fire NAND and the SB
+    precharge at minimum width (less MLSO, STROBE and RUN load); the input pair W = 1, L = 1 (the same area,
+    half the drain and source). Result 4.47 pJ (sp2_tt). Per-block breakdown (`make energy-breakdown`, tt,
+    2026-12-23): sense path 2.15 pJ, timing and clocks 1.33, searchlines 0.76, bias 0.18; a search in which
+    all 16 words survive segment 1 costs 5.49 pJ, one in which 1 to 4 do 3.70.
+29. **Energy, attempt 2.** One KGB driver in clk_gate for all 32 key and mask latches in place of 16 local
+    inverters; the SL output stage 0.64/1.26 (the 0.5 ns key set-up still holds at ss_cold); the sense
+    latch's low keeper at L = 0.15 (it closes sooner, less crowbar); the dummy comparator's tail switched off
+    once the strobe latch has set. Result 4.31 pJ at tt on the schematic (sp6_tt): still over 4 pJ. Tried
+    and not kept, each measured on the compare-only core at tt: a low-threshold N1 (nfet_01v8_lvt, W 0.42 and
+    0.84): +0.1 pJ, the longer N1/keeper fight costs more than the lower trip saves; a weaker high keeper
+    (L = 4): +0.2 pJ with the minimum precharge (slow SB precharge, crowbar in the MLSO inverter); a smaller
+    second-segment latch (tail 1.5 um, cross PMOS 0.64): -0.09 pJ on an all-survive search but 0.2 ns slower
+    at ss_cold; jamb key latches (entry 30). The fixed cost of a search with few survivors is ~2.6 pJ
+    (compare-only core), of which the race itself (17 charge sources for ~1.2 ns) is ~0.6 pJ and the key
+    latches' clocks (KG, KGB) ~0.35 pJ. The row stays pending.
+30. **Jamb key latches failed at sf_cold.** Replacing each key latch's clocked feedback gate by a weak keeper
+    inverter (L = 1) would halve the clocked gates, but at sf_cold (search_delay) the minimum transmission
+    gate could lift the latch node only to 0.62 V against the keeper NMOS in triode: the key never entered
+    and the searchline never moved. A keeper weak enough (L >= 4) puts ~30 fF of gate on kb, which costs more
+    than the clock saves. Reverted to the clocked feedback gate.
+31. **Dummy fingers on the pair's drains slowed the drawn latch.** In the first drawing of mlsa2 each dummy
+    finger of the input pair was tied to the pair drain beside it; extracted, pa and pb carried ~5.6 fF and the
+    second-segment latch took 2.8 ns to decide at ss_cold against 1.2 ns on the schematic (search_delay
+    8.84 ns, over the 8 ns row). Fix: the pair redrawn with its dummies off pa and pb (layout/mlsa2.tcl).
