@@ -1,6 +1,7 @@
 * write_col: one column of the array written through its write periphery.
 * 16 tcam_cell on one bl_driver's bitlines; 16 wl_driver decoded from 4 WADDR in_latch (G = CLKB);
-* WCLK, WDG and CLKB from the bench clock through kit-sized inverter pairs; CLK period 25 ns.
+* WCLK, WDG and CLKB from the core's own clk_gate (design review F6), WE and SEARCH through in_latch; CLK
+* period 25 ns, driven through 200 ohm with 100 ps edges.
 * Every write input changes 0.2 ns after the CLK rise that latched it (design review R3).
 * Prints write_errors (written words), hold_errors (other words), write_margin_ns (slowest write:
 * WL rise 50% to the cell's node crossing), write_slack_ns (least node crossing to WL fall 50%),
@@ -13,23 +14,47 @@ vcs vssc 0 0
 vml ml 0 0
 
 * ---------------------------------------------------------------- stimulus
-* inverter pair sized as the kit's inv_1 then inv_4 (sky130_fd_sc_hd)
-.subckt ipair in out vdd vss
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 nf=1 mult=1 m=1
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 nf=1 mult=1 m=1
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8_hvt W=4.0 L=0.15 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 nf=1 mult=1 m=1
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 W=2.6 L=0.15 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 nf=1 mult=1 m=1
+* CLK rises at 12.5 ns + k*25 ns, 100 ps edges, through 200 ohm; WE asks a write in cycles 1 to 8 and 10
+* (the CLK rises at 12.5 to 187.5 ns and 237.5 ns) and changes 0.2 ns after the rise before, as every input
+vclk clk_s 0 pulse(0 {vdd} 12.45n 100p 100p 12.4n 25n)
+rclk clk_s clk 200
+vwe we_s 0 pwl(0 {vdd} 187.65n {vdd} 187.75n 0 212.65n 0 212.75n {vdd} 237.65n {vdd} 237.75n 0)
+rwe we_s we 1k
+* the core's clocks from its own clk_gate (design review F6): CLKB for the input latches, WCLK for the
+* wordline and bitline drivers, WDG for the data latches; WE and SEARCH (never asked) through in_latch
+xlwe vdd 0 we clkb wel welb in_latch
+xlsr vdd 0 0 clkb srl srlb in_latch
+xcg vdd 0 clk 0 we 0 wel welb srl pdb clkb clkc clks wclk wdg kg kgb clk_gate
+* the core's other loads on these nets: the 15 other columns' bitline drivers (idle data, their bitlines
+* on 20 fF each), and the SPICE level's estimated wires (10 fF on WCLK, WDG, KG, KGB, PDB)
+.subckt blload vdd wdg wclk
+xb vdd 0 wdg wclk 0 0 a ab b bb bl_driver
+ca a 0 20f
+cab ab 0 20f
+cb b 0 20f
+cbb bb 0 20f
 .ends
-* CLK rises at 12.5 ns + k*25 ns; CLKB is high while CLK is low
-vclkb clkb_s 0 pulse({vdd} 0 12.45n 100p 100p 12.4n 25n)
-xclkb clkb_s clkb vdd 0 ipair
-* WCLK: high for the high phase of each write cycle
-vwclk wclk_s 0 pwl(0 0 12.45n 0 12.55n {vdd} 24.95n {vdd} 25.05n 0 37.45n 0 37.55n {vdd} 49.95n {vdd} 50.05n 0 62.45n 0 62.55n {vdd} 74.95n {vdd} 75.05n 0 87.45n 0 87.55n {vdd} 99.95n {vdd} 100.05n 0 112.45n 0 112.55n {vdd} 124.95n {vdd} 125.05n 0 137.45n 0 137.55n {vdd} 149.95n {vdd} 150.05n 0 162.45n 0 162.55n {vdd} 174.95n {vdd} 175.05n 0 187.45n 0 187.55n {vdd} 199.95n {vdd} 200.05n 0 237.45n 0 237.55n {vdd} 249.95n {vdd} 250.05n 0)
-xwclk wclk_s wclk vdd 0 ipair
-* WDG: high while CLK is low and the WE pin asks for a write
-vwdg wdg_s 0 pwl(0 {vdd} 12.45n {vdd} 12.55n 0 24.95n 0 25.05n {vdd} 37.45n {vdd} 37.55n 0 49.95n 0 50.05n {vdd} 62.45n {vdd} 62.55n 0 74.95n 0 75.05n {vdd} 87.45n {vdd} 87.55n 0 99.95n 0 100.05n {vdd} 112.45n {vdd} 112.55n 0 124.95n 0 125.05n {vdd} 137.45n {vdd} 137.55n 0 149.95n 0 150.05n {vdd} 162.45n {vdd} 162.55n 0 174.95n 0 175.05n {vdd} 187.45n {vdd} 187.55n 0 224.95n 0 225.05n {vdd} 237.45n {vdd} 237.55n 0)
-xwdg wdg_s wdg vdd 0 ipair
-* write inputs: WE is in WCLK/WDG above; WADDR, WD, WX through 1 kohm, 100 ps edges. Cycles:
+xbld1 vdd wdg wclk blload
+xbld2 vdd wdg wclk blload
+xbld3 vdd wdg wclk blload
+xbld4 vdd wdg wclk blload
+xbld5 vdd wdg wclk blload
+xbld6 vdd wdg wclk blload
+xbld7 vdd wdg wclk blload
+xbld8 vdd wdg wclk blload
+xbld9 vdd wdg wclk blload
+xbld10 vdd wdg wclk blload
+xbld11 vdd wdg wclk blload
+xbld12 vdd wdg wclk blload
+xbld13 vdd wdg wclk blload
+xbld14 vdd wdg wclk blload
+xbld15 vdd wdg wclk blload
+cwclk wclk 0 10f
+cwdg wdg 0 10f
+ckg kg 0 10f
+ckgb kgb 0 10f
+cpdb pdb 0 10f
+* write inputs: WE above; WADDR, WD, WX through 1 kohm, 100 ps edges. Cycles:
 *   1: w3<-1, 2: w4<-0, 3: w5<-X, 4: w6<-1, 5: w9<-0, 6: w12<-X,
 *   7: w10<-0, 8: w10<-X, 9: no write (WE=0, WADDR=7, value 1), 10: w0<-0, 11: no write (WE=0, WADDR=7, value 1)
 va0 a0_s 0 pwl(0 {vdd} 12.65n {vdd} 12.75n 0 37.65n 0 37.75n {vdd} 62.65n {vdd} 62.75n 0 87.65n 0 87.75n {vdd} 112.65n {vdd} 112.75n 0 187.65n 0 187.75n {vdd} 212.65n {vdd} 212.75n 0 237.65n 0 237.75n {vdd})

@@ -3,15 +3,16 @@
 # writes build/layout/mlsa2.mag and .gds.
 #
 # Left to right: the ML2 reset and Npass (MPASS) beside the ML2 pin; fire = NAND(STROBE, MLSO); the tail
-# (two fingers of 1 um) and the input pair on one strip, the tail at its ends; the latch (MXA, MXB over
-# MNA, MNB on shared gates, the resets of OA, OB, pa, pb); the capture latch MQ/MQB; the MATCH inverter.
-# The pair MPA/MPB (W 1, L 1 each) is two fingers of 0.5 um a side, A A | B B, each side's drain
-# between its own two fingers and cs at their outer ends, with a dummy finger at each end of the pair
-# whose gate, source and drain are all cs (see below): no dummy hangs on pa, pb, OA or OB.
-# Rails VSS (bottom) and VDD (top) on metal1, cs on a metal1 bar over the strip; metal1 runs across
-# the row, metal2 along it on tracks: 0.14 fire (0.585 at the NAND), 0.585 MQ, 1.325 MQB, 1.35 pa
-# under the pair, 1.60 pa and pb in the latch and OA past it (1.70), 2.135 OA, 2.25 ML2, 2.35 pb under
-# the pair (2.52 over the latch), 2.80 OB. VREF has a metal1 pad on its gate.
+# (two fingers of 1 um on one strip); the input pair; the latch (MXA, MXB over MNA, MNB on shared gates,
+# the resets of OA, OB, pa, pb); the capture latch MQ/MQB; the MATCH inverter.
+# The pair MPA/MPB (W 2, L 0.5 each) is two fingers of 1 um a side, common-centroid (A B B A) in two
+# mirrored groups on diffusions of their own, with dummy poly stripes over field at the gates' pitch at
+# both ends and between the groups (see below): no dummy device hangs on pa, pb, OA or OB.
+# Rails VSS (bottom) and VDD (top) on metal1, cs on a metal1 bar over the strips; metal1 runs across
+# the row, metal2 along it on tracks: 0.14 fire (0.585 at the NAND), 0.585 MQ, 1.01 pa under the pair,
+# 1.325 MQB, 1.49 pb under the pair, 1.60 pa and pb in the latch and OA past it (1.70), 1.86 ML2 to
+# the pair (2.25 at its pin), 2.135 OA, 2.52 pb over the latch, 2.80 OB, 3.26 ML2 over the VDD rail
+# between the pair's A gates. VREF has a metal1 pad below pa's track.
 set cell mlsa2
 
 drc off
@@ -42,9 +43,10 @@ proc stack {x y {top m2}} {
   p via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
   p m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
-# a diffusion strip from x0 between y1 and y2. Items: {c NAME} a contacted node (0.27 at an end,
-# 0.28 between gates), {w NAME W} a wider one, {g L NAME} a gate, {n W} a node without contact. P(NAME) is the contact's
-# (or gate's) left edge. Returns the strip's right end.
+# a diffusion strip from x0 between y1 and y2. Items: {c NAME ?TOP?} a contacted node (0.27 at an end,
+# 0.28 between gates; its contact up to TOP if given, else to the strip's top), {w NAME W} a wider one,
+# {g L NAME} a gate, {n W} a node without contact. P(NAME) is the contact's (or gate's) left edge.
+# Returns the strip's right end.
 proc strip {diff cont x0 y1 y2 items} {
   global P
   set x $x0
@@ -55,8 +57,9 @@ proc strip {diff cont x0 y1 y2 items} {
       c {
         set w [expr {$i == 0 || $i == $n - 1 ? 0.27 : 0.28}]
         set cx [expr {$i == 0 ? $x + 0.045 : $x + 0.055}]
-        p $cont $cx [expr {$y1 + 0.06}] [expr {$cx + 0.17}] [expr {$y2 - 0.06}]
-        p li $cx [expr {$y1 - 0.02}] [expr {$cx + 0.17}] [expr {$y2 + 0.02}]
+        set t [expr {$b eq "" ? $y2 - 0.06 : $b}]
+        p $cont $cx [expr {$y1 + 0.06}] [expr {$cx + 0.17}] $t
+        p li $cx [expr {$y1 - 0.02}] [expr {$cx + 0.17}] [expr {$t + 0.08}]
         set P($a) $cx
       }
       g {
@@ -101,6 +104,15 @@ proc taps {x} {
   p psc [expr {$x + 0.04}] 0.485 [expr {$x + 0.21}] 0.655
   p li [expr {$x + 0.04}] 0.04 [expr {$x + 0.21}] 0.735
   c17 mcon [expr {$x + 0.04}] 0.06
+}
+# a dummy stripe of poly (L 0.5) over field from x, beside the pair's diffusion, tied to VDD; returns its
+# right edge
+proc dummy {x} {
+  p poly $x 1.91 [expr {$x + 0.5}] 3.17
+  c17 pc [expr {$x + 0.165}] 2.87
+  p li [expr {$x + 0.165}] 2.79 [expr {$x + 0.335}] 3.36
+  c17 mcon [expr {$x + 0.165}] 3.17
+  return [expr {$x + 0.5}]
 }
 # a port's label on metal; class input, output or bidirectional; use signal, power or ground
 proc label_pin {name layer x1 y1 x2 y2 n {class input} {use signal}} {
@@ -162,67 +174,76 @@ p m1 [expr {$P(FIp) - 0.03}] 0.425 [expr {$P(FIp) + 0.20}] 2.95
 p m1 [expr {$P(FIp) - 0.03}] 0.425 [expr {$P(FIn) + 0.245}] 0.745
 
 # ---------------------------------------------------------------- tail and input pair
-# One strip from VDD to VDD: the tail's fingers (W 1, gate fire) at its ends and the pair between
-# them, two fingers of W 0.5 L 1 a side, its right half the mirror of its left half:
-#   VDD | MTAIL | cs | D | cs | A | pa | A | cs | B | pb | B | cs | D | cs | MTAIL | VDD
-# Every pair finger has cs at its outer terminal, and each drain, pa or pb, lies between its own
-# input's two fingers only. The dummies D keep every pair finger between two gates of L 1 at the
-# same pitch; they stand between cs and cs with their gates on cs too (LVS drops them), so no dummy
-# loads pa, pb, OA or OB. A and B have the same diffusion, the same neighbours (the outer finger a
-# dummy and its twin, the inner one its twin and the other input's finger) and the same gate wiring,
-# mirrored; their drains' feeds take different routes to the latch but load pa and pb alike (see the
-# latch). The tails' diffusion is W 1 to 0.265 past their gates, then the pair's W 0.5, 0.075 clear
-# of the dummies' poly.
-strip pdiff pdc 3.70 2.04 3.04 {{c VT1} {g 0.15 gT1} {n 0.265}}
-set x [strip pdiff pdc [expr {$P(gT1) + 0.22}] 2.54 3.04 {{c cT1} {g 1.0 DL} {c s1} {g 1.0 A1} {c pa}
-  {g 1.0 A2} {c s2} {g 1.0 B1} {c pb} {g 1.0 B2} {c s3} {g 1.0 DR} {c cT2}}]
-set xt [expr {$x - 0.195}]
-strip pdiff pdc $xt 2.04 3.04 {{n 0.265} {g 0.15 gT2} {c VT2}}
+# The tail's two fingers (W 1, gate fire) on one strip left of the pair, cs between them. The pair is
+# common-centroid: two fingers of W 1 L 0.5 a side in two groups, each on its own diffusion (W 1, as
+# tall as the tail's), the second the mirror of the first, so that the gates run A B B A and A's and
+# B's centroids coincide:
+#   VDD | MTAIL | cs | MTAIL | VDD   D   pa | A | cs | B | pb   D   pb | B | cs | A | pa   D
+# Each group's two fingers share cs between them and have their drains at its ends. D is a dummy
+# stripe of poly (L 0.5) over field (no device) tied to VDD, at the gates' pitch: every gate of the
+# pair has another poly edge 0.345 away on each side (the cs nodes are 0.345 wide for it), and no
+# dummy device hangs on any node. pa and pb have the same diffusion and neighbours: two end diffusions
+# each, each between its own input's finger and a dummy stripe. Their contacts cover only the lower
+# half of the diffusion (two cuts each), below the cs bar: their li stays short and clear of it.
+set L 0.5
+set x [strip pdiff pdc 3.70 2.04 3.04 {{c VT1} {g 0.15 gT1} {c cT} {g 0.15 gT2} {c VT2}}]
+set x [dummy [expr {$x + 0.075}]]
+set x [strip pdiff pdc [expr {$x + 0.075}] 2.04 3.04 \
+  [list {c paL 2.61} [list g $L A1] {w s1 0.345} [list g $L B1] {c pbL 2.61}]]
+set x [dummy [expr {$x + 0.075}]]
+set x [strip pdiff pdc [expr {$x + 0.075}] 2.04 3.04 \
+  [list {c pbR 2.61} [list g $L B2] {w s2 0.345} [list g $L A2] {c paR 2.61}]]
+set xe [dummy [expr {$x + 0.075}]]
 tovdd $P(VT1); tovdd $P(VT2)
-# the tails' gates contacted under them (the second's contact moved in, away from the latch's pa),
-# down to fire
-foreach {g d} {gT1 0 gT2 -0.3} {
-  set x [expr {$P($g) - 0.01 + $d}]
-  pcon $x 1.45
-  p poly [expr {min($x, $P($g))}] 1.52 [expr {$P($g) + 0.15}] 1.70
-  p poly $P($g) 1.52 [expr {$P($g) + 0.15}] 1.92
-  c17 mcon $x 1.45
-  p m1 [expr {$x - 0.03}] 0.5 [expr {$x + 0.20}] 1.68
-  via [expr {$x + 0.085}] 0.585
+foreach g {A1 B1 B2 A2} {set gx($g) [expr {$P($g) + $L / 2}]}
+puts "$cell: pair centroids A [format %.3f [expr {($gx(A1) + $gx(A2)) / 2}]],\
+  B [format %.3f [expr {($gx(B1) + $gx(B2)) / 2}]] um"
+# the tail's gates joined under the strip and contacted under cs, down to fire
+p poly $P(gT1) 1.52 [expr {$P(gT2) + 0.15}] 1.70
+foreach g {gT1 gT2} {p poly $P($g) 1.52 [expr {$P($g) + 0.15}] 1.92}
+pcon $P(cT) 1.45
+c17 mcon $P(cT) 1.45
+p m1 [expr {$P(cT) - 0.03}] 0.5 [expr {$P(cT) + 0.20}] 1.68
+set xf [expr {$P(cT) + 0.085}]
+via $xf 0.585
+# each pair gate's poly goes on down under the strip as a neck of 0.33. The B gates (VREF) are joined
+# on poly under the middle dummy, VREF contacted at the centre and down on li to its pad below pa's
+# track; each A gate (ML2) reaches on poly under its drain's drop as the B join passes under pb's. ML2
+# goes down from its pin to its track at 1.86 and on to the first A gate, and joins the two on metal2
+# over the VDD rail, away from pa's and pb's tracks.
+foreach g {A1 B1 B2 A2} {p poly [expr {$gx($g) - 0.165}] 1.55 [expr {$gx($g) + 0.165}] 1.965}
+foreach {g d} {A1 paL A2 paR} {
+  p poly [expr {min($P($g), $P($d))}] 1.55 [expr {max($P($g) + $L, $P($d) + 0.17)}] 1.70
+  pcon [expr {$gx($g) - 0.085}] 1.62
+  p li [expr {$gx($g) - 0.085}] 1.62 [expr {$gx($g) + 0.085}] 1.945
+  stack $gx($g) 1.86
+  p m2 [expr {$gx($g) - 0.07}] 1.86 [expr {$gx($g) + 0.07}] 3.33
 }
-# every gate on its own bar under the strip, contacted in its middle
-foreach g {DL A1 A2 B1 B2 DR} {
-  p poly $P($g) 1.97 [expr {$P($g) + 1.0}] 2.465
-  set gx($g) [expr {$P($g) + 0.5}]
-  pcon [expr {$gx($g) - 0.085}] 2.05
-}
-# cs: its five contacts on a metal1 bar over the strip; the dummies' gates on li up over them to it
-foreach n {cT1 s1 s2 s3 cT2} {c17 mcon $P($n) 2.72}
-foreach g {DL DR} {
-  p li [expr {$gx($g) - 0.085}] 2.05 [expr {$gx($g) + 0.085}] 2.96
-  c17 mcon [expr {$gx($g) - 0.085}] 2.72
-}
-p m1 [expr {$P(cT1) - 0.06}] 2.67 [expr {$P(cT2) + 0.23}] 2.96
-# the A gates joined on poly under pa's drop, the B gates under pb's; ML2 on the outer A gate, on its
-# track from the pin, and VREF on the outer B gate
-foreach {g h} {A1 A2 B1 B2} {p poly $gx($g) 1.97 $gx($h) 2.12}
-foreach g {A1 B2} {p li [expr {$gx($g) - 0.085}] 2.05 [expr {$gx($g) + 0.085}] 2.345}
-stack $gx(A1) 2.25
-track 2.25 1.22 [expr {$gx(A1) + 0.16}]
-stack $gx(B2) 2.25 m1
-# pa and pb: li down from the drain between its gates' bars, below the cs bar, and metal1 to its feed
-# (see the latch)
-foreach {n y} {pa 1.35 pb 2.35} {
-  p li $P($n) 2.25 [expr {$P($n) + 0.17}] 2.6
-  nm1 $P($n) 2.30
-  vm1 [expr {$P($n) + 0.085}] $y 2.4
+p m2 1.31 1.79 1.45 2.25
+track 1.86 1.31 [expr {$gx(A1) + 0.16}]
+track 3.26 [expr {$gx(A1) - 0.07}] [expr {$gx(A2) + 0.07}]
+p poly $gx(B1) 1.55 $gx(B2) 1.70
+set xv [expr {($gx(B1) + $gx(B2)) / 2}]
+pcon [expr {$xv - 0.085}] 1.40
+p li [expr {$xv - 0.085}] 0.45 [expr {$xv + 0.085}] 1.40
+stack $xv 0.61 m1
+# cs: the tail's and the groups' contacts on a metal1 bar over the strips
+foreach n {cT s1 s2} {c17 mcon $P($n) 2.72}
+p m1 [expr {$P(cT) - 0.06}] 2.67 [expr {$P(s2) + 0.23}] 2.96
+# pa and pb: metal1 down from each end diffusion's contact, below the cs bar, to the drain's track,
+# pa's at 1.01 and pb's at 1.49 (see the latch)
+foreach {n y} {paL 1.01 pbL 1.49 pbR 1.49 paR 1.01} {
+  nm1 $P($n) 2.22
+  vm1 [expr {$P($n) + 0.085}] $y 2.3
   via [expr {$P($n) + 0.085}] $y
 }
 
 # ---------------------------------------------------------------- the latch
 # NMOS: pa | MRPA | VSS | MRA | OA | MNA | VSS | MNB | OB | MRB | VSS | MRPB | pb
 # PMOS: OA | MXA | pa  and  pb | MXB | OB, MXA over MNA (gate OB), MXB over MNB (gate OA)
-set xl [expr {$xt + 0.70}]
+# (0.135 right of the pair's last dummy: pb's rise to the latch, before pa's, stands over that dummy,
+# clear of ML2's last gate contact and of pa's last drop)
+set xl [expr {$xe + 0.135}]
 strip ndiff ndc $xl 0.36 0.78 {{c paN} {g 0.15 gRPA} {c VS1} {g 0.15 gRA} {c OAn} {g 0.15 gNA}
   {w VS2 0.81} {g 0.15 gNB} {c OBn} {g 0.15 gRB} {c VS3} {g 0.15 gRPB} {c pbN}}
 strip pdiff pdc [expr {$P(gNA) - 0.27}] 2.20 3.04 {{c OAp} {g 0.15 gXA} {c paX}}
@@ -249,19 +270,19 @@ foreach {a b n} {gRPA gRA VS1 gRB gRPB VS3} {
   p m1 [expr {$P($n) - 0.03}] 0.5 [expr {$P($n) + 0.20}] 1.20
   via [expr {$P($n) + 0.085}] 0.585
 }
-# fire on its track: at 0.585 from the NAND to the first tail, then low over the VSS rail, away from
-# pa and pb, to the second tail and the resets
-track 0.585 [expr {$P(FIn) - 0.075}] [expr {$P(gT1) + 0.235}]
-track 0.14 [expr {$P(gT1) + 0.005}] [expr {$P(VS3) + 0.155}]
-foreach x [list [expr {$P(gT1) + 0.075}] [expr {$P(gT2) - 0.225}] $P(VS1) $P(VS3)] {
+# fire on its track: at 0.585 from the NAND to the tail, then low over the VSS rail, away from pa and
+# pb, to the resets
+track 0.585 [expr {$P(FIn) - 0.075}] [expr {$xf + 0.16}]
+track 0.14 [expr {$xf - 0.07}] [expr {$P(VS3) + 0.155}]
+foreach x [list $xf $P(VS1) $P(VS3)] {
   p m2 [expr {$x - 0.07}] 0.14 [expr {$x + 0.07}] 0.5
 }
 # pa and pb: in the latch, each node's two drains on metal1 columns to a link at 1.60, pa's from paN to
 # paX and pb's from pbX to pbN, mirror images. The feeds from the pair keep apart from each other and
-# from fire: pa's at 1.35 under the pair, up to its link before the latch; pb's at 2.35 under the
-# strip, up to 2.52 over the latch's left half (clear of OA's via and track) to pbX. pb's feed passes
-# pa's end of the latch, pa's is longer under the pair; signoff extract puts pa and pb within 3% of
-# each other.
+# from fire: pa's at 1.01 under the pair from its outer drops, up to its link before the latch; pb's at
+# 1.49 from its inner drops, up just before pa's rise to 2.52, over pa's end and the latch's left half
+# (clear of OA's via and track) to pbX. pa's feed is the longer under the pair, pb's in the latch;
+# their heights are set so that signoff extract puts pa and pb within 1% of each other.
 foreach n {paN paX pbX pbN} {
   if {[string index $n 2] eq "N"} {nm1 $P($n) 0.50; set y0 0.5} else {nm1 $P($n) 2.40; set y0 2.6}
   vm1 [expr {$P($n) + 0.085}] [expr {min(1.60, $y0)}] [expr {max(1.60, $y0)}]
@@ -269,14 +290,14 @@ foreach n {paN paX pbX pbN} {
 }
 track 1.60 [expr {$P(pbX) - 0.075}] [expr {$P(pbN) + 0.245}]
 set xk [expr {$P(paN) - 0.30}]
-track 1.35 [expr {$P(pa) - 0.075}] [expr {$xk + 0.07}]
-p m2 [expr {$xk - 0.07}] 1.28 [expr {$xk + 0.07}] 1.67
+track 1.01 [expr {$P(paL) - 0.075}] [expr {$xk + 0.07}]
+p m2 [expr {$xk - 0.07}] 0.94 [expr {$xk + 0.07}] 1.67
 track 1.60 [expr {$xk - 0.07}] [expr {$P(paX) + 0.245}]
-set xj [expr {$P(paN) + 0.22}]
 set xb [expr {$P(pbX) + 0.045}]
-track 2.35 [expr {$P(pb) - 0.075}] [expr {$xj + 0.07}]
-p m2 [expr {$xj - 0.07}] 2.28 [expr {$xj + 0.07}] 2.59
-track 2.52 [expr {$xj - 0.07}] $xb
+set xu [expr {$xk - 0.28}]
+track 1.49 [expr {$P(pbL) - 0.075}] [expr {$xu + 0.07}]
+p m2 [expr {$xu - 0.07}] 1.42 [expr {$xu + 0.07}] 2.59
+track 2.52 [expr {$xu - 0.07}] $xb
 via $xb 2.52
 # OA and OB out to the capture latch
 via [expr {$P(OAn) + 0.085}] 2.135
@@ -383,7 +404,7 @@ p m1 0 3.12 $w 3.40
 # ---------------------------------------------------------------- pins
 label_pin VDD m1 0 3.12 $w 3.40 1 bidirectional power
 label_pin VSS m1 0 0 $w 0.28 2 bidirectional ground
-label_pin VREF m1 [expr {$gx(B2) - 0.16}] 2.09 [expr {$gx(B2) + 0.16}] 2.41 3
+label_pin VREF m1 [expr {$xv - 0.16}] 0.45 [expr {$xv + 0.16}] 0.77 3
 label_pin MLRST m1 0.56 1.0 0.85 1.29 4
 label_pin MLSO m1 2.03 1.38 2.32 1.67 5
 label_pin STROBE m1 {*}$strobe 6

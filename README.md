@@ -5,25 +5,26 @@ devices) for the flow-classification table of an optical-link controller. It sea
 by **current race with selective precharge and charge sharing**: match lines start
 discharged; a gated current source charges the 6-bit first segment (ML1) of every
 word until an all-X dummy word, which carries a linear lead capacitor, trips its
-sensor and stops every source; only words whose ML1 crossed their threshold first
-(MLSO set) share their charge through a pass transistor into the 10-bit second
-segment (ML2), and a PMOS-input latch, fired at the sense strobe with its tail
-switched by MLSO, decides ML2 against VREF. Every decision is taken at the strobe.
+sensor and stops every source; only words whose ML1 crossed their threshold (MLSO set)
+share their charge through a pass transistor into the 10-bit second segment (ML2). At
+the sense strobe a PMOS-input latch, its tail switched by MLSO, decides ML2 against
+VREF, and a capture latch behind it takes the decision the moment the latch completes.
+Every decision is taken at the strobe.
 
 ```
             KEY/KMASK  WE/WADDR/WD/WX  SEARCH  CLK  PD        IBIAS  VREF
                 |           |            |      |    |          |      |
    +------------v-----------v------------v------v----v----------v------v-------+
    | sl_driver x16   bl_driver x16   in_latch x6   clk_gate     bias_mirror    |
-   | (key latches,   (data latches,  (WE, SEARCH,  (CLKS, WCLK, (VBP, PD kick, |
-   |  SL/SLB)         bitlines)       WADDR)        KG, WDG)     VREF decap)   |
-   |      |  SL/SLB        | BL x4                      |                      |
+   | (key latches,   (data latches,  (WE, SEARCH,  (CLKS, WCLK, (VBP, release  |
+   |  SL/SLB)         bitlines)       WADDR)        WDG, KG/KGB) servo, VREF   |
+   |      |  SL/SLB        | BL x4                      |         decap)       |
    |  +---v----------------v----------------------+   sl_replica --> EVAL      |
    |  | word 0..15: wl_driver, 16 x tcam_cell     |      |                     |
-   |  |   ML1 (bits 15..10) --mlsa1--> MLSO       |   strobe_gen: dummy's own  |
-   |  |   ML2 (bits 9..0)   --mlsa2--> MATCH[w]   |   decision + guard ->      |
-   |  | dummy word: 16 all-X cells, dummy_sense   |-->STROBE, SAMPLE, VALID,   |
-   |  |   (lead cap) --> STOP (ends every M1)     |   RUN/MLRST/CHGB           |
+   |  |   ML1 (bits 15..10) --mlsa1--> MLSO       |   strobe_gen: dummy        |
+   |  |   ML2 (bits 9..0)   --mlsa2--> MATCH[w]   |   comparator + guard ->    |
+   |  | dummy word: 16 all-X cells, dummy_sense   |-->STROBE; DQ -> DONE ->    |
+   |  |   (lead) --> STOP; its own mlsa2 --> DQ   |   early reset, VALID       |
    |  +-------------------------------------------+                            |
    +----------------------------------------------------------------------------+
                  MATCH[15:0]                                   VALID
@@ -31,85 +32,78 @@ switched by MLSO, decides ML2 against VREF. Every decision is taken at the strob
 
 ## Results
 
-Limits are the specification's ("tenon-match: specification", binding rows). Every
-figure is from the **schematic**: leaf schematics with junction areas and estimated
-wire loads; nothing is drawn or extracted yet. They come from the CI run of
-2026-12-22 23:49 (`.ci/run` on a clean clone with an empty HOME, `signoff run`
-whole); the design files of this commit are the ones that run simulated.
+Limits are the specification's ("tenon-match: specification", binding rows), locked in
+`signoff/tenon_match.limits.toml` and `signoff/sense_path.limits.toml`. Source:
+**extracted** means the macro with the sense path of every word and of the dummy word
+(mlsa1, mlsa2, dummy_sense) extracted from its drawn layout and every other leaf a
+schematic with estimated wire loads; **schematic** means all leaves as schematics.
 
-| row (specification) | limit | figure | corners | state |
-|---|---|---|---|---|
-| 1 function (function_typical, function) | 0 wrong bits | tt 28, ss_cold 32, sf_cold 63, ff_hot 0, fs_hot 0 | all five | **missed**: write-data latch hold race (docs/design-notes.md, 19) |
-| 2 search delay, searchline edge to outputs valid, 1.62 V | <= 8 ns | tt 5.75, ss_cold 7.20, ff_hot 4.90, sf_cold 6.26, fs_hot 6.05 | all five | met (not yet extracted) |
-| 3 energy a search, 40 MHz pattern | <= 4 pJ | 6.14 (tt); ff_hot 8.94, fs_hot 8.37 | tt | **missed** |
-| stretch: energy | <= 2 pJ | 6.14 | tt | missed (gates nothing) |
-| 4 standby current, PD, bias gated off | <= 10 uA | 8.10 | ff_hot | met |
-| 4 standby retention | 0 wrong bits | 0 | ff_hot | met |
-| 5 wake, release to first correct search | <= 150 ns | tt 15.7, ss_cold 17.4, ff_hot 15.1, sf_cold 16.5, fs_hot 15.7 | all five | met |
-| 6 margin at the strobe, 30 mismatch samples | >= 60 mV | ff_hot 715 to 908; ss_cold 728 to 816 where decided right, 0 printed in 8 of 30 samples (a wrong latched MATCH) | ss_cold, ff_hot | **missed** at ss_cold (docs/design-notes.md, 20) |
-| margin_decisions (the project's own row) | 0 wrong bits | ff_hot 0; ss_cold 1 to 5 in 23 of 30 samples | ss_cold, ff_hot | **missed** at ss_cold |
-| 7 model delay against transistors | <= 15 % | no model yet | | not built |
-| logic bench, reset, flow slack and routing | | no sequencer yet | | not built |
+RESULTS_TABLE
 
-Every unmet row and every part not built yet is in `signoff/pending`, with its figure.
+Every unmet row and every part not built yet is in `signoff/pending`, with its figure
+and reason.
 
-The sign-off is the `signoff` command: `make check` runs it on every configuration
-in `signoff/`. **Only a last line of `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN`
-means every failure is listed in `signoff/pending`, which CI prints.
+The sign-off is the `signoff` command: `make check` runs it on every configuration in
+`signoff/` (`tenon_match.toml`, kind models, every row of the specification; and
+`sense_path.toml`, kind analog, the drawn sense path: DRC, LVS, extraction and its row).
+**Only a last line of `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means every failure
+is listed in `signoff/pending`, which CI prints.
 
 ## Set-up and test
 
-The machine needs the sky130A kit under `$PDK_ROOT`, xschem, ngspice, Python 3 with
-numpy and pytest, and the `signoff` command (a tool the project needs; it is not
-part of this repository).
+The machine needs the sky130A kit under `$PDK_ROOT`, xschem, Magic, netgen, KLayout,
+ngspice, Python 3 with numpy and pytest, and the `signoff` command (a tool the project
+needs; it is not part of this repository).
 
     bash .ci/run        # installs what it uses, then runs the test command below
-    make check          # the test command: netlists, generated files, pytest, signoff run
+    make check          # the test command: netlists, layouts, generated files, pytest, signoff run
 
-`make` builds the leaf netlists into `build/spice`; `make demo` runs the typical
-search pattern on transistors (about 20 minutes) and prints the table, the 32 keys and
-the expected match vectors.
+`make` builds the leaf netlists into `build/spice` and the drawn cells into
+`build/layout`; `make demo` runs the typical search pattern on transistors (about 20
+minutes) and prints the table, the 32 keys and the expected match vectors. Longer
+records, outside CI, whose results are kept: `make energy-breakdown` (energy per block
+group, tt), `make lead-300` (the dummy's lead against 300 mismatch samples,
+docs/lead-300.md), `make crossings` (each block's shortest bench at the corners the
+ranges allow beyond the locked five, docs/crossings.md).
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| `xschem/` | leaf schematics, one block a file, each device with the reason for its size (first drafted by `tools/sch_draft.py`) |
+| `xschem/` | leaf schematics, one block a file, each device with the reason for its size |
+| `layout/` | Magic Tcl of the drawn cells (mlsa1, mlsa2, dummy_sense) and the PNG renderer |
 | `spice/` | the levels above the leaves: word, dummy word, array, core, and the compare-only views; generated by `tools/mkcore.py` |
-| `benches/` | ngspice decks, one per row, and their generated stimuli (`tools/pattern.py`, `tools/benchstim.py`) |
-| `tools/` | the measurement scripts (energy, match check, wake) and the generators: product code, tested in `tests/` |
+| `benches/` | ngspice decks, one per row and block, and their generated stimuli (`tools/pattern.py`, `tools/benchstim.py`) |
+| `tools/` | the measurement scripts (energy, match check, wake, loop gain, lead summary) and the generators: product code, tested in `tests/` |
 | `tests/` | pytest tests; `tests/cases/` inputs they write; `tests/faults/` planted faults |
-| `signoff/` | `tenon_match.toml` (the project's configuration), the locked limits, `pending` |
-| `docs/` | design notes (each failure, its cause and fix), the review table |
+| `signoff/` | the two configurations, their locked limits, `pending` |
+| `docs/` | datasheet, design notes (each failure, its cause and fix), the review table, layout plots |
 
 ## Architecture notes
 
-- Leaves as the plan lists them, with these changes: `tcam_cmp_cell` (the two
-  compare stacks with the data gates as ports) serves the all-X dummy word and the
-  compare-only views, in place of a separate dummy cell; `in_latch` is the one input
-  latch leaf (WE, SEARCH, WADDR).
-- The key and mask are held in latches that open in the low phase before a search
-  (KG, one gate from CLK) rather than in flops: the searchlines move while the match
-  lines are still reset, and the core is ~380 devices smaller. KEY and KMASK set-up
-  is 0.5 ns before the CLK rise, hold 0.2 ns after it.
-- The second-segment amplifier is a latch fired at STROBE, its tail switched by MLSO
-  (a continuous comparator kept a false match from the rise-and-fall of a single
-  mismatch: docs/design-notes.md, 6). The dummy word keeps a continuous comparator,
-  whose decision plus a guard times STROBE.
+- Leaves as the plan lists them, with these changes: `tcam_cmp_cell` (the two compare
+  stacks with the data gates as ports) serves the all-X dummy word and the compare-only
+  views, in place of a separate dummy cell; `in_latch` is the one input latch leaf (WE,
+  SEARCH, WADDR); the dummy word carries a second-segment sense of its own, the words'
+  `mlsa2` with MLSO = STOP, whose capture (DQ) times the end of the search.
+- MATCH is captured on completion (design review F3): each word's capture latch is set by
+  its fired latch's OB (ML2 above VREF), cleared by its OA, or cleared at STROBE when the
+  word was cut in the first segment (MLSO low). DONE, four stages after the dummy's
+  capture, ends STROBE and starts the early reset; VALID rises two stages after DQ.
+- The key and mask are held in latches that open in the low phase before a search (KG and
+  KGB from clk_gate, KG one gate from CLK) rather than in flops: the searchlines move while
+  the match lines are still reset. KEY and KMASK set-up is 0.5 ns before the CLK rise,
+  hold 0.2 ns after it. The write data, address and enable latches close one gate from
+  CLK and the data latches stay closed until WCLK has fallen (design review F1).
 - A write and a search asked in the same cycle: the write is done, the search is not
   evaluated, VALID stays low and MATCH holds the previous vector.
-- The compare-only view (`spice/tcam_core_cmp.spice`, `spice/tcam_array_cmp.spice`)
-  has the whole search path and a fixed table tied to the rails, without the write
-  path; search_delay, wake and margin use it, because ngspice's netlist expansion of
-  the kit's devices grows with the square of the device count (docs/design-notes.md, 22).
+- The bias mirror's release kick is a servo (design notes 8); its loop's phase margin is
+  the locked row `stability`, measured with the loop broken at the diode's gate.
+- The compare-only view (`spice/tcam_core_cmp.spice`, `spice/tcam_array_cmp.spice`) has
+  the whole search path and a fixed table tied to the rails, without the write path;
+  search_delay, wake and margin use it, because every kit MOS costs ~0.7 MB and a share
+  of each run (design notes 22).
 
 ## CI time
 
-`.ci/run` took 51 minutes on this 8-core machine (2026-12-22 23:49 to 00:40): the
-spec check 46 minutes at `-j 4`, the planted fault 2 minutes. That is over the
-30-minute aim. The whole-core benches (search pattern at five corners, standby) take
-20 to 25 minutes each, 14 of them in ngspice's expansion of the kit's devices, and
-hold ~5 GB each, so no more than four run at once; the margin row's 60 samples of the
-compare-only core take ~3 minutes each. A later clean-clone `.ci/run` on the final design
-files and pending list (commit 0ae0645, 2026-12-23 01:06) ended `SIGNOFF OPEN` in 55 minutes, with
-the same search-pattern figures.
+CI_TIME

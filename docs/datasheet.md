@@ -1,8 +1,10 @@
-# tenon-match datasheet (first cut)
+# tenon-match datasheet
 
 16 words x 16 bits ternary CAM hard macro, SKY130 (sky130A 1.8 V devices), supply
-1.62 to 1.98 V, -40 to 85 C. Figures are from the schematic (estimated wire loads);
-the README's results table names the run of each. Nothing here is extracted yet.
+1.62 to 1.98 V, -40 to 85 C. Figures come from the macro on transistors: leaf
+schematics with estimated wire loads, and the sense path of every word and of the
+dummy word (mlsa1, mlsa2, dummy_sense) extracted from its drawn layout. The README's
+results table names the run of each figure and its source.
 
 ## Ports (tcam_core; SPICE names in `spice/tcam_core.spice`)
 
@@ -14,9 +16,9 @@ the README's results table names the run of each. Nothing here is extracted yet.
 | KEY15..0, KMASK15..0 | in | key and mask; KMASK = 1 ignores the bit (SL = SLB = 0) |
 | WE, WADDR3..0 | in | write enable and word address, latched at the CLK rise |
 | WD15..0, WX15..0 | in | write data; WX = 1 stores X, else WD |
-| MATCH15..0 | out | MATCH[w] = 1 when word w matches; latched at the strobe, held until the next search's strobe |
-| VALID | out | high once MATCH of this search is latched, low from the next CLK rise |
-| IBIAS | analog in | bias current sunk from the macro's PMOS diode to VSS, 4 uA nominal (2 to 5 uA) |
+| MATCH15..0 | out | MATCH[w] = 1 when word w matches; each bit changes when its word's second-segment latch, fired at the strobe, has decided (a word cut in the first segment reads 0 from the strobe on), and holds until the next search's strobe |
+| VALID | out | high once the dummy word's own latch, fired at the same strobe, has decided and two stages more: after every MATCH bit of this search; low from the next CLK rise |
+| IBIAS | analog in | bias current sunk from the macro's PMOS diode, 4 uA nominal, 3.2 to 4.8 uA (+/-20 %); the search delay is specified at 3.2 uA, the wake-up at both ends |
 | VREF | analog in | second-segment reference, 0.1 V; decoupled by 1.5 pF inside |
 | PD | in | power-down; changes only at a CLK fall |
 
@@ -29,7 +31,7 @@ the README's results table names the run of each. Nothing here is extracted yet.
 | write and search in one cycle | WE = 1, SEARCH = 1 | the write is done; the search is not evaluated: VALID stays low, MATCH holds |
 | idle | WE = 0, SEARCH = 0 | nothing moves but the input latches; MATCH holds, VALID falls at the CLK rise |
 | power-down | PD = 1 at a CLK fall (bias current gated off by the chip) | CLK stopped inside, match lines and searchlines clamped to VSS, wordlines low, VBP at VDD, IBIAS cut; the table is kept |
-| wake | PD = 0 at a CLK fall, bias current back | the bias servo settles VBP in ~11 to 17 ns; searches are correct from the first cycle after release (wake bench) |
+| wake | PD = 0 at a CLK fall, bias current back | the bias servo settles VBP in ~5 to 13 ns (bias_wake, schematic); searches are correct from the first cycle after release (wake bench) |
 
 Encoding per cell: stored 1 = (A, B) = (1, 0), 0 = (0, 1), X = (0, 0). Bits 15..10
 form the first segment, 9..0 the second.
@@ -43,7 +45,20 @@ form the first segment, 9..0 the second.
 | hold of every input after CLK rise | 0.2 ns | every bench changes its inputs 0.2 ns after the rise |
 | search delay, searchline edge to MATCH and VALID | see README | at 1.62 V, every corner |
 
+## Energy by block (transistors)
+
+`make energy-breakdown` (tt, schematic, before the second round of cuts; design notes
+28): sense path 2.15 pJ a search, timing and clocks 1.33, searchlines 0.76, bias 0.18
+(total 4.43). A search in which all 16 words survive the first segment costs 5.49 pJ,
+one in which 1 to 4 do 3.70: about 0.13 pJ for each surviving word.
+
+## The dummy's lead against mismatch
+
+`make lead-300` runs the margin bench at 300 mismatch samples at ss_cold and ff_hot and
+writes docs/lead-300.md; see there for the record and its date (not run yet where the
+file is absent).
+
 ## Not yet in this datasheet
 
-The per-block energy breakdown (model), the extracted figures, the sequencer's
-SLEEP/READY interface and the 300-sample lead record.
+The real-number model's curves (energy against surviving words, long streams), the
+sequencer's SLEEP/READY interface, and the wake waveform and margin histogram plots.

@@ -142,7 +142,10 @@ otherwise; each row's figures of record are the CI run's (README).
     ss_cold and sf_cold (runs sp_tt, sp_ss_cold, sp_sf_cold) where it read 28, 32 and 63. The attempt of
     entry 19 (NOR2 of CLK alone) reopened the latches at the CLK fall while WCLK was still high, and that run
     used the trapezoidal method at reltol 2e-3, whose own errors (design review F2) were mixed into its
-    count; it was not re-run.
+    count; it was not re-run. The write_col bench now takes WCLK, WDG and CLKB from the real clk_gate and
+    WE through in_latch (design review F6), with the other 15 columns' bitline drivers on those nets: with
+    the first landing's clk_gate it writes 2, 2 and 3 words wrong at tt, ss_cold and sf_cold (0 at ff_hot
+    and fs_hot), with today's none at any of the five corners (runs wc_*, 2026-12-23, schematic).
 24. **MATCH captured by completion** (design review F3, entry 20). The MATCH flops clocked by SAMPLE, a
     fixed delay after STROBE, are gone. mlsa2 ends in a capture latch set by the fired latch's OB (ML2 above
     VREF) and cleared by its OA, or at STROBE by RSA AND RSB (a word: STROBE with MLSO low, design review R1),
@@ -169,7 +172,7 @@ otherwise; each row's figures of record are the CI run's (README).
     STOPB itself, one stage after STOPB instead of three; the dummy comparator 4 units of tail with L = 0.5
     devices (STROBE 0.3 to 0.6 ns earlier); VALID two stages after DQ; Npass, the fire NAND and the SB
     precharge at minimum width (less MLSO, STROBE and RUN load); the input pair W = 1, L = 1 (the same area,
-    half the drain and source). Result 4.47 pJ (sp2_tt). Per-block breakdown (`make energy-breakdown`, tt,
+    half the drain and source; undone later, entry 32). Result 4.47 pJ (sp2_tt). Per-block breakdown (`make energy-breakdown`, tt,
     2026-12-23): sense path 2.15 pJ, timing and clocks 1.33, searchlines 0.76, bias 0.18; a search in which
     all 16 words survive segment 1 costs 5.49 pJ, one in which 1 to 4 do 3.70.
 29. **Energy, attempt 2.** One KGB driver in clk_gate for all 32 key and mask latches in place of 16 local
@@ -192,3 +195,9 @@ otherwise; each row's figures of record are the CI run's (README).
     finger of the input pair was tied to the pair drain beside it; extracted, pa and pb carried ~5.6 fF and the
     second-segment latch took 2.8 ns to decide at ss_cold against 1.2 ns on the schematic (search_delay
     8.84 ns, over the 8 ns row). Fix: the pair redrawn with its dummies off pa and pb (layout/mlsa2.tcl).
+32. **A long-channel input pair was too slow once drawn.** The pair at W = 1, L = 1 (entry 28) saved
+    ~0.35 pJ on a search in which every word survives segment 1 (~0.18 pJ on the pattern), but it passes
+    only ~12 uA at ss_cold: extracted, the second-segment latch took 1.7 ns from STROBE to its decision and
+    search_delay read 7.77 ns at ss_cold (run sdx_ss, against 6.63 ns on the schematic). Back to W = 2,
+    L = 0.5 (the same area, four times W/L), drawn common-centroid with dummy poly and no dummy device on the
+    pair's drains. The STROBE driver went up to 1.68/3.36 (its extracted load rose 0.6 ns at ss_cold).
