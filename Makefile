@@ -26,14 +26,14 @@ build/spice/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # The drawn sense path: each layout/CELL.tcl writes build/layout/CELL.mag and CELL.gds (Magic, a second
-# each; dummy_sense.tcl draws through mlsa1.tcl). Magic exits 0 even when a script fails, so the old
-# output is removed first and the new one must be there.
+# each; dummy_sense.tcl draws through mlsa1.tcl; all three use layout/draw.tcl's procedures). Magic exits
+# 0 even when a script fails, so the old output is removed first and the new one must be there.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := mlsa1 mlsa2 dummy_sense
 .PHONY: layout
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1

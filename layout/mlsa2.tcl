@@ -18,69 +18,8 @@ set cell mlsa2
 drc off
 snap internal
 cellname rename (UNNAMED) $cell
+source [file join [file dirname [info script]] draw.tcl]
 
-proc p {layer x1 y1 x2 y2} {
-  box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-  paint $layer
-}
-# a contact of 0.17 (mcon, pc) with its lower left corner at x y
-proc c17 {layer x y} {p $layer $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]}
-# poly contact at x y (lower left), with its poly and li (li beyond it up and down, or "h": sideways)
-proc pcon {x y {li v}} {
-  c17 pc $x $y
-  p poly [expr {$x - 0.05}] [expr {$y - 0.08}] [expr {$x + 0.22}] [expr {$y + 0.25}]
-  if {$li eq "h"} {
-    p li [expr {$x - 0.08}] $y [expr {$x + 0.25}] [expr {$y + 0.17}]
-  } else {
-    p li $x [expr {$y - 0.08}] [expr {$x + 0.17}] [expr {$y + 0.25}]
-  }
-}
-# li to metal1 to metal2, centred on x y; the pads are 0.32 square
-proc stack {x y {top m2}} {
-  c17 mcon [expr {$x - 0.085}] [expr {$y - 0.085}]
-  p m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-  if {$top eq "m1"} return
-  p via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-  p m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-# a diffusion strip from x0 between y1 and y2. Items: {c NAME ?TOP?} a contacted node (0.27 at an end,
-# 0.28 between gates; its contact up to TOP if given, else to the strip's top), {w NAME W} a wider one,
-# {g L NAME} a gate, {n W} a node without contact. P(NAME) is the contact's (or gate's) left edge.
-# Returns the strip's right end.
-proc strip {diff cont x0 y1 y2 items} {
-  global P
-  set x $x0
-  set n [llength $items]
-  for {set i 0} {$i < $n} {incr i} {
-    lassign [lindex $items $i] kind a b
-    switch $kind {
-      c {
-        set w [expr {$i == 0 || $i == $n - 1 ? 0.27 : 0.28}]
-        set cx [expr {$i == 0 ? $x + 0.045 : $x + 0.055}]
-        set t [expr {$b eq "" ? $y2 - 0.06 : $b}]
-        p $cont $cx [expr {$y1 + 0.06}] [expr {$cx + 0.17}] $t
-        p li $cx [expr {$y1 - 0.02}] [expr {$cx + 0.17}] [expr {$t + 0.08}]
-        set P($a) $cx
-      }
-      g {
-        set w $a
-        p poly $x [expr {$y1 - 0.13}] [expr {$x + $w}] [expr {$y2 + 0.13}]
-        set P($b) $x
-      }
-      n {set w $a}
-      w {
-        set w $b
-        set cx [expr {$x + ($w - 0.17) / 2.0}]
-        p $cont $cx [expr {$y1 + 0.06}] [expr {$cx + 0.17}] [expr {$y2 - 0.06}]
-        p li $cx [expr {$y1 - 0.02}] [expr {$cx + 0.17}] [expr {$y2 + 0.02}]
-        set P($a) $cx
-      }
-    }
-    set x [expr {$x + $w}]
-  }
-  p $diff $x0 $y1 $x $y2
-  return $x
-}
 # a via1 with its pads, centred on x y; a metal2 track at y; a metal1 line at x
 proc via {x y} {
   p via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -91,20 +30,6 @@ proc track {y x1 x2} {p m2 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]}
 proc vm1 {x y1 y2} {p m1 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2}
 # mcon on a node's contact (left edge x) at y, with a 0.23 x 0.29 metal1 pad
 proc nm1 {x y} {c17 mcon $x $y; p m1 [expr {$x - 0.03}] [expr {$y - 0.06}] [expr {$x + 0.20}] [expr {$y + 0.23}]}
-# a node's li taken to a rail, with its mcon under the rail
-proc tovdd {x} {p li $x 3.0 [expr {$x + 0.17}] 3.36; c17 mcon $x 3.17}
-proc tovss {x} {p li $x 0.04 [expr {$x + 0.17}] 0.4; c17 mcon $x 0.06}
-# well taps: an ntap under VDD and a ptap over VSS at x
-proc taps {x} {
-  p nsd $x 2.62 [expr {$x + 0.25}] 3.04
-  p nsc [expr {$x + 0.04}] 2.745 [expr {$x + 0.21}] 2.915
-  p li [expr {$x + 0.04}] 2.665 [expr {$x + 0.21}] 3.36
-  c17 mcon [expr {$x + 0.04}] 3.17
-  p psd $x 0.36 [expr {$x + 0.25}] 0.78
-  p psc [expr {$x + 0.04}] 0.485 [expr {$x + 0.21}] 0.655
-  p li [expr {$x + 0.04}] 0.04 [expr {$x + 0.21}] 0.735
-  c17 mcon [expr {$x + 0.04}] 0.06
-}
 # a dummy stripe of poly (L 0.5) over field from x, beside the pair's diffusion, tied to VDD; returns its
 # right edge
 proc dummy {x} {
@@ -113,14 +38,6 @@ proc dummy {x} {
   p li [expr {$x + 0.165}] 2.79 [expr {$x + 0.335}] 3.36
   c17 mcon [expr {$x + 0.165}] 3.17
   return [expr {$x + 0.5}]
-}
-# a port's label on metal; class input, output or bidirectional; use signal, power or ground
-proc label_pin {name layer x1 y1 x2 y2 n {class input} {use signal}} {
-  box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-  label $name c $layer
-  port make $n
-  port class $class
-  port use $use
 }
 
 
@@ -415,20 +332,4 @@ label_pin ML2 m2 1.22 2.09 1.54 2.41 10 bidirectional
 label_pin MATCH m1 [expr {$P(MTn) - 0.03}] 0.44 [expr {$P(MTn) + 0.20}] 2.63 11 output
 
 # ---------------------------------------------------------------- check and write
-select top cell
-drc on
-drc style drc(full)
-drc check
-drc catchup
-set count [drc list count total]
-puts "$cell: [format %.3f $w] x 3.400 um, DRC errors (full rules): $count"
-foreach {why boxes} [drc listall why] {
-  puts "  $why: [llength $boxes]"
-  foreach b $boxes {puts "    [lmap v $b {expr {$v / 200.0}}]"}
-}
-file mkdir build/layout
-cd build/layout
-save $cell
-gds write $cell.gds
-cd ../..
-quit -noprompt
+finish $cell $w
