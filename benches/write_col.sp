@@ -156,7 +156,8 @@ save v(vdd) i(vcs) i(vcd)
 foreach w 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(wl{$w}) v(xc{$w}.a) v(xc{$w}.ab) v(xc{$w}.b) v(xc{$w}.bb)
 end
-tran 50p 275n
+* the step bounded to 10 ps: write_margin_ns is a few hundred picoseconds, judged to a few (design notes, 33)
+tran 10p 275n
 let n = length(time) - 1
 let vd = v(vdd)[n]
 let vh = vd/2

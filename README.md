@@ -38,7 +38,30 @@ Limits are the specification's ("tenon-match: specification", binding rows), loc
 (mlsa1, mlsa2, dummy_sense) extracted from its drawn layout and every other leaf a
 schematic with estimated wire loads; **schematic** means all leaves as schematics.
 
-RESULTS_TABLE
+The figures come from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit a727e84 with an
+empty HOME, `signoff run` on both configurations, 54 minutes); the design files of this commit are the ones
+that run simulated (later commits changed only the layout scripts' structure, with identical drawn cells,
+and documents). Source: extracted sense path (mlsa1, mlsa2, dummy_sense), every other leaf a schematic.
+
+| row (specification) | limit | figure | corners | state |
+|---|---|---|---|---|
+| 1 function_typical: write then the 32-search pattern, whole macro | 0 wrong bits | 0 | tt | met |
+| 1 function: the same pattern at every corner | 0 wrong bits | 0 at tt, ss_cold, ff_hot, sf_cold, fs_hot | all five | met |
+| 2 search_delay, searchline edge to outputs valid, 1.62 V, IBIAS 3.2 uA (low end) | <= 8 ns | tt 5.37, ss_cold 6.67, ff_hot 4.50, sf_cold 5.83, fs_hot 5.51 | all five | met |
+| 3 energy a search, the pattern at 40 MHz, whole macro | <= 4 pJ | 5.22 (4.31 with every leaf a schematic, run sp6_tt) | tt | **missed** (pending, two recorded attempts) |
+| stretch: energy | <= 2 pJ | 5.22 | tt | missed (gates nothing) |
+| 4 standby current, PD, bias gated off, 1.98 V, 85 C | <= 10 uA | 7.34 (without the sequencer: design review F5, pending) | ff_hot | met |
+| 4 standby_retention | 0 wrong bits | 0 | ff_hot | met |
+| 5 wake, release to first correct search, worse of IBIAS 3.2 and 4.8 uA | <= 150 ns | tt 15.9, ss_cold 17.3, ff_hot 15.2, sf_cold 16.6, fs_hot 15.9 | all five | met |
+| 6 margin at the strobe, 30 mismatch samples | >= 60 mV | ss_cold 533 to 689, ff_hot 482 to 635 | ss_cold, ff_hot | met |
+| margin_decisions (the project's own row) | 0 wrong bits | 0 in every sample | ss_cold, ff_hot | met |
+| sense_margin (signoff/sense_path.toml: DRC, LVS, extraction pass) | >= 60 mV | the same 60 samples, 482 to 689 | ss_cold, ff_hot | met |
+| stability: the bias servo's phase margin | >= 45 deg | tt 68.8, ss_cold 71.5, ff_hot 66.7, sf_cold 72.7, fs_hot 63.0 | all five | met |
+| 7 model_delay against transistors | <= 15 % | no model yet | all five | not built (pending) |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | no sequencer yet | | not built (pending) |
+
+Planted faults, each caught in that run: `guard_set_from_first_tap` (strobe guard from the first tap; the
+margin row fails) and `mlsa2_pair_strip_not_mirrored` (a strip of mlsa2's pair drawn unmirrored; LVS fails).
 
 Every unmet row and every part not built yet is in `signoff/pending`, with its figure
 and reason.
@@ -106,4 +129,13 @@ ranges allow beyond the locked five, docs/crossings.md).
 
 ## CI time
 
-CI_TIME
+`.ci/run` took 54 minutes on this 8-core machine (CI run of 2026-12-23 on a clean clone of a727e84, with an
+empty HOME): set-up, netlists, layouts and pytest ~2 minutes; `signoff/sense_path.toml` 9 minutes (DRC, LVS,
+extraction, 60 margin samples on the extracted cells, its layout fault); `signoff/tenon_match.toml` 45
+minutes (the spec rows 37 at `-j 4`, the planted fault 8). That is over the 30-minute aim. The whole-core
+search pattern at five corners is the long pole: 17 to 20 minutes a run, ~5 GB each, so no more than four
+run at once. Of a whole-core run, loading, expansion and parsing take 2 to 4 % and the transient 97 %
+(design notes, 22); KLU made it 2.26x faster and gear costs ~1.5x of that. On 2 cores the same run would
+take about 2 to 2.5 times as long (the five whole-core runs in three waves instead of two, the 120 margin
+samples on two cores instead of four): about 110 to 130 minutes, which is not well under 120. The
+compare-only core (delay, wake, margin) is what keeps the rest short.

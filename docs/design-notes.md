@@ -201,3 +201,24 @@ otherwise; each row's figures of record are the CI run's (README).
     search_delay read 7.77 ns at ss_cold (run sdx_ss, against 6.63 ns on the schematic). Back to W = 2,
     L = 0.5 (the same area, four times W/L), drawn common-centroid with dummy poly and no dummy device on the
     pair's drains. The STROBE driver went up to 1.68/3.36 (its extracted load rose 0.6 ns at ss_cold).
+33. **Each row once against reltol 1e-4** (design review F2). Copies of both configurations with
+    `reltol=1e-4` in place of 1e-3 (gear and KLU as before), one corner a row, against the CI run of
+    2026-12-23 (1e-3, extracted sense path):
+
+    | row (bench) | corner | reltol 1e-3 (CI) | reltol 1e-4 | decisions |
+    |---|---|---|---|---|
+    | function_typical (search_pattern) | tt | 0 wrong bits | 0 wrong bits | same |
+    | energy (search_pattern) | tt | 5.2182 pJ | 5.2179 pJ (-0.01 %) | |
+    | search_delay | ss_cold, 1.62 V | 6.6655 ns | 6.6728 ns (+0.11 %) | same |
+    | standby, standby_retention | ff_hot | 7.340 uA, 0 | 7.346 uA (+0.08 %), 0 | same |
+    | wake | tt | 15.86 ns | 15.876 ns (+0.1 %) | same |
+    | margin, margin_decisions | ss_cold samples 1, 2 | 596.16, 552.17 mV; 0 | 594.35, 554.67 mV (-0.30, +0.45 %); 0 | same |
+    | sense_margin, sense_decisions | ss_cold samples 1, 2 | 596.16, 552.17 mV; 0 | 594.35, 554.67 mV; 0 | same |
+    | stability (bias_servo) | tt | 68.806 deg | 68.806 deg | |
+
+    Every row's decisions are the same and every figure within 0.5 %. One block bench was not: write_col's
+    write margin at tt read 0.2135 ns at 1e-3 and 0.2087 ns at 1e-4 (2.3 %) with its step bound at 50 ps.
+    Cause: the margin is judged to a few picoseconds and the step was the bound, not the tolerance. Fix: the
+    step bounded to 10 ps (benches/write_col.sp): 0.20776 ns at 1e-3 and 0.20774 ns at 1e-4, 0 wrong
+    cells in both (runs build/rel4/wc o3, o4 of 2026-12-23; 4.5 minutes a run).
+
