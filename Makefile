@@ -2,7 +2,7 @@
 #   make            netlists of every leaf schematic into build/spice, and the drawn cells (make layout)
 #   make demo       the typical search pattern, its table and match vectors
 #   make check      the whole check (what CI runs)
-#   make energy-breakdown, make lead-300, make crossings: longer records outside CI (below)
+#   make energy-breakdown, make lead-300, make crossings, make plots, make setup-sweep: longer records outside CI (below)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -99,6 +99,29 @@ lead-300: all
 	  echo "Samples under the limit, by row and corner:"; echo; \
 	  $(PYTHON) tools/lead_summary.py $(LEAD_OUT)/spec/values.csv; } > docs/lead-300.md
 	cat docs/lead-300.md
+
+# The datasheet's plots (docs/*.png) from real runs, outside CI: the margin bench and the wake bench at the
+# nominal sample (no mismatch) at ss_cold and ff_hot, and the margin histogram of the 300-sample record
+# (make lead-300 first). PNGs are written small (90 dpi).
+PLOTS_OUT ?= build/signoff/plots
+.PHONY: plots
+plots: all
+	signoff sim signoff/tenon_match.toml margin wake --corner ss_cold,ff_hot --samples 0 -j $(JOBS) \
+	  --out $(PLOTS_OUT)
+	$(PYTHON) tools/plots.py waves $(PLOTS_OUT)/spec/margin/ss_cold $(PLOTS_OUT)/spec/margin/ff_hot \
+	  docs/ml_waves.png
+	$(PYTHON) tools/plots.py wake $(PLOTS_OUT)/spec/wake/ss_cold docs/wake.png
+	$(PYTHON) tools/plots.py hist $(LEAD_OUT)/spec/values.csv docs/margin_hist.png
+
+# KEY and KMASK set-up to the CLK rise, characterised on the search_delay bench at 1.62 V, every corner (outside
+# CI, ~25 runs of the compare-only core): a copy of the deck, stimulus and configuration per set-up time in
+# build/setup/ (tools/setup_sweep.py). A set-up that fails shows as a measure that found nothing.
+SETUPS ?= 0.3 0.2 0.1 0 -0.1
+.PHONY: setup-sweep
+setup-sweep: all
+	$(PYTHON) tools/setup_sweep.py write build/setup $(SETUPS) > build/setup.benches
+	signoff sim build/setup/tenon_match.toml $$(cat build/setup.benches) --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
+	  --at vdd=1.62 -j $(JOBS) --out build/setup/run || true
 
 # The crossings of the ranges, once, outside CI (specification, "The check"): each block's shortest bench at
 # corners the locked five do not hold. A copy of the configuration with these corners added is written to

@@ -36,14 +36,25 @@ results table names the run of each figure and its source.
 Encoding per cell: stored 1 = (A, B) = (1, 0), 0 = (0, 1), X = (0, 0). Bits 15..10
 form the first segment, 9..0 the second.
 
-## Timing (schematic)
+## Timing
 
-| parameter | value | note |
+| parameter | value | how it was characterised |
 |---|---|---|
-| KEY, KMASK set-up to CLK rise | 0.5 ns | the key latches are open in the low phase; search_delay presents the key this late |
-| SEARCH, WE, WADDR, WD, WX set-up | not characterised yet | the benches present them 24.8 ns before the rise (0.2 ns after the previous one) |
-| hold of every input after CLK rise | 0.2 ns | every bench changes its inputs 0.2 ns after the rise |
-| search delay, searchline edge to MATCH and VALID | see README | at 1.62 V, every corner |
+| KEY, KMASK set-up to the CLK rise | 0.5 ns specified; 0.1 ns passes at every corner at 1.62 V, 0 ns fails at ss_cold | `make setup-sweep` (run of 2026-12-23, extracted sense path): the search_delay bench with the key presented 0.3, 0.2, 0.1, 0 and -0.1 ns before each CLK rise (50 % to 50 %, 100 ps edges through 200 ohm) at the five corners; word 0's MATCH and VALID checked in three searches. -0.1 ns fails at every corner |
+| SEARCH, WE, WADDR, WD, WX set-up | 0.2 ns after the previous rise, 24.8 ns before this one, as presented | every bench presents them so; not swept |
+| hold of every input after the CLK rise | 0.2 ns, as presented | every bench changes its inputs 0.2 ns after the rise and passes at every corner; not swept |
+| search delay, searchline edge to MATCH and VALID | see the README's table | at 1.62 V, every corner, IBIAS 3.2 uA |
+
+The set-up sweep's delays (ns, 1.62 V; the delay row's figure is measured from the moving searchline, so a
+later key shortens it):
+
+| set-up | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| 0.3 ns | 5.22 | 6.52 | 4.32 | 5.60 | 5.33 |
+| 0.2 ns | 5.10 | 6.37 | 4.23 | 5.51 | 5.22 |
+| 0.1 ns | 5.04 | 6.25 | 4.14 | 5.44 | 5.13 |
+| 0 ns | 4.90 | fails | 4.04 | 5.31 | 5.02 |
+| -0.1 ns | fails | fails | fails | fails | fails |
 
 ## Energy by block (transistors)
 

@@ -31,4 +31,4 @@ the README's table, with the run that made them.
 | F6 write_col cannot see F1 | `write_col` drives bl_driver from the real clk_gate and in_latch, as before this review's fix | built |
 | F7 bias_wake loads VBP with 17 tails | `bias_wake` and `bias_servo` load VBP with the 17 charge sources behind their switches, the dummy comparator's tail and the wire; `stability` (phase margin, loop broken at MD's gate by double injection, the window held open) at every corner | built |
 | F8 CI over its aim, memory-bound | KLU and gear; design notes 22 corrected; CI time in the README | measured |
-| F9 leaf schematics not drawn | tcam_cell, tcam_cmp_cell, mlsa1, mlsa2 and dummy_sense drawn in xschem with wires; tools/sch_draft.py removed | built for these five; the other leaves are still joined by labels and are to be drawn next |
+| F9 leaf schematics not drawn | every leaf drawn in xschem with wires (tcam_cell, tcam_cmp_cell, mlsa1, mlsa2, dummy_sense; then bias_mirror, clk_gate, strobe_gen, sl_driver, sl_replica, bl_driver, wl_driver, in_latch); tools/sch_draft.py removed; each redrawn leaf's netlist compared device by device with the one before (same devices, sizes and connections) and bias_wake, write_col rerun with the same figures | built |
