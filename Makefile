@@ -2,7 +2,7 @@
 #   make            netlists of every leaf schematic into build/spice, and the drawn cells (make layout)
 #   make demo       the typical search pattern, its table and match vectors
 #   make check      the whole check (what CI runs)
-#   make energy-breakdown, make lead-300, make crossings, make plots, make setup-sweep: longer records outside CI (below)
+#   make energy-breakdown, make lead-300, make crossings, make plots, make setup-sweep, make model-streams: longer records outside CI (below)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -42,11 +42,13 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 build/layout/dummy_sense.gds: layout/mlsa1.tcl
 
-# The generated SPICE levels, stimuli and expected vectors must equal what their generators write.
+# The generated SPICE levels (the sequencer's gate netlist too, from the stock flow, ~80 s), stimuli and
+# expected vectors must equal what their generators write.
 generated:
 	$(PYTHON) tools/mkcore.py
 	$(PYTHON) tools/pattern.py
 	$(PYTHON) tools/benchstim.py
+	$(MAKE) --no-print-directory seq-gates
 	git diff --exit-code -- spice 'benches/*.stim' 'benches/*.expect' || { echo "generated files differ from their generators' output"; exit 1; }
 
 test:
@@ -135,6 +137,21 @@ crossings: all
 	signoff sim build/crossings/tenon_match.toml $(CROSS_BENCHES) --samples 0 -j $(JOBS) --out $(CROSS_OUT) \
 	  --corner x_ss_cold_hv,x_ff_hot_lv,x_ss_hot,x_ff_cold,x_ss_rc_low,x_ff_rc_high || true
 	test -s $(CROSS_OUT)/spec/table.md && cat $(CROSS_OUT)/spec/table.md
+
+# The sequencer's targets: seq-sim, seq-flow, seq-gates (flow/sequencer.mk).
+include flow/sequencer.mk
+
+# The real-number model's long streams (datasheet curves): the model bench at tt, ss_cold and ff_hot, then
+# 10,000 searches on random tables and on a table with a common first segment, on the model at each corner.
+# Writes docs/model-streams.md, docs/model_energy.png and model/params_tt.txt (generated).
+MODEL_OUT ?= build/signoff/model_streams
+.PHONY: model-streams
+model-streams: all
+	signoff sim signoff/tenon_match.toml model --corner tt,ss_cold,ff_hot -j 1 --out $(MODEL_OUT)
+	$(PYTHON) tools/model_streams.py --run "$(MODEL_OUT) of $$(date -u +%Y-%m-%d)" --default model/params_tt.txt \
+	  --params tt=$(MODEL_OUT)/spec/model/tt/params.txt \
+	  --params ss_cold=$(MODEL_OUT)/spec/model/ss_cold/params.txt \
+	  --params ff_hot=$(MODEL_OUT)/spec/model/ff_hot/params.txt
 
 clean:
 	rm -rf build

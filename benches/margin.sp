@@ -79,7 +79,7 @@ clvalid valid 0 10f
 
 * ---- measure
 .tran 0.5n 95n
-.save v(vdd) v(valid) v(xcore.strobe) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xcore.xarr.xw0.ml2)
+.save v(vdd) v(valid) v(xcore.strobe) v(xcore.xarr.xw0.ml1) v(xcore.xarr.xdw.dml1) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xcore.xarr.xw0.ml2)
 .control
 set num_threads=1
 run
@@ -101,6 +101,6 @@ let ml2_mismatch_mv = v2s * 1000
 print delta_mv ml2_match_mv ml2_mismatch_mv
 set wr_singlescale
 set wr_vecnames
-wrdata margin.dat v(vdd) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
+wrdata margin.dat v(vdd) v(valid) v(xcore.strobe) v(xcore.xarr.xw0.ml1) v(xcore.xarr.xw0.ml2) v(xcore.xarr.xdw.dml1) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 .endc
 .end

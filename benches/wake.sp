@@ -79,7 +79,7 @@ clvalid valid 0 10f
 
 * ---- measure
 .tran 1n 320n
-.save v(vdd) v(pd) v(xcore.strobe) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
+.save v(vdd) v(pd) v(xcore.vbp) v(xcore.strobe) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 .control
 set num_threads=1
 set wr_singlescale
@@ -87,7 +87,7 @@ set wr_vecnames
 alterparam ibias=3.2u
 reset
 run
-wrdata wake_lo.dat v(vdd) v(pd) v(xcore.strobe) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
+wrdata wake_lo.dat v(vdd) v(pd) v(xcore.vbp) v(xcore.strobe) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 alterparam ibias=4.8u
 reset
 run

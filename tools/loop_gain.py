@@ -30,11 +30,13 @@ not negative feedback at the lowest frequency, or |T| never crosses 1.
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "bias_servo.sp"
@@ -208,21 +210,9 @@ def loop_cell(netlist_text):
 # ---------------------------------------------------------------- running the bench
 def ngspice(deck, cwd):
     """Run a deck; LoopGainError if ngspice fails, reports an error or writes no data."""
-    log = cwd / "run.log"
-    try:
-        with open(log, "w") as out:
-            rc = subprocess.run(["ngspice", "-b", str(deck)], cwd=cwd, stdout=out, stderr=subprocess.STDOUT,
-                                timeout=NGSPICE_MINUTES * 60).returncode
-    except (OSError, subprocess.TimeoutExpired) as e:
-        raise LoopGainError(f"ngspice on {deck} did not run to its end: {e}") from None
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"\berror\b|aborted|singular matrix|timestep too small|no convergence",
-                        line, re.IGNORECASE)]
-    if rc != 0 or bad:
-        raise LoopGainError(f"ngspice failed on {deck} (exit {rc}); see {log}: " + " | ".join(bad[:3]))
+    text = spicerun.run(deck, cwd, NGSPICE_MINUTES, LoopGainError)
     if not (cwd / DATA).is_file():
-        raise LoopGainError(f"ngspice wrote no {DATA} in {cwd}; see {log}")
+        raise LoopGainError(f"ngspice wrote no {DATA} in {cwd}; see {cwd / 'run.log'}")
     return text
 
 

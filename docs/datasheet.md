@@ -28,6 +28,7 @@ results table names the run of each figure and its source.
 |---|---|---|
 | write | WE = 1 (SEARCH = 0) | word WADDR takes WD/WX during the high phase |
 | search | SEARCH = 1, WE = 0 | MATCH[w] = AND over unmasked bits of (stored digit is X or equals KEY); VALID rises |
+| masked search | SEARCH = 1 with KMASK[b] = 1 for the bits to ignore | both searchlines of a masked bit stay low, so no cell of that bit can pull its match line: the bit matches in every word (the pattern's masked searches, function rows) |
 | write and search in one cycle | WE = 1, SEARCH = 1 | the write is done; the search is not evaluated: VALID stays low, MATCH holds |
 | idle | WE = 0, SEARCH = 0 | nothing moves but the input latches; MATCH holds, VALID falls at the CLK rise |
 | power-down | PD = 1 at a CLK fall (bias current gated off by the chip) | CLK stopped inside, match lines and searchlines clamped to VSS, wordlines low, VBP at VDD, IBIAS cut; the table is kept |
@@ -63,13 +64,55 @@ later key shortens it):
 (total 4.43). A search in which all 16 words survive the first segment costs 5.49 pJ,
 one in which 1 to 4 do 3.70: about 0.13 pJ for each surviving word.
 
-## The dummy's lead against mismatch
+## The sleep-and-wake sequencer (tenon_match's top: rtl/sequencer.sv around tcam_core)
 
-`make lead-300` runs the margin bench at 300 mismatch samples at ss_cold and ff_hot and
-writes docs/lead-300.md; see there for the record and its date (not run yet where the
-file is absent).
+| pin | dir | function |
+|---|---|---|
+| CLK | in | 40 MHz; the sequencer's own clock, stopped inside in sleep (the kit's clock-gate cell) |
+| RST_N | in | asynchronous reset, active low: PD = 0, READY = 0; READY rises at the first CLK fall after RST_N rises |
+| SLEEP | in | high asks for power-down; taken asynchronously when it falls (it restarts the stopped clock), then sampled at a CLK rise |
+| WE, SEARCH | in | the requests; passed to tcam_core only while READY is high, ignored otherwise (design review R6) |
+| READY | out | high when a write or search may be asked |
+| PD | out | to tcam_core: rises at the CLK fall after a rise that saw SLEEP high (a write or search taken at that rise completes in its high phase first); falls at the CLK fall after a rise that saw SLEEP low |
 
-## Not yet in this datasheet
+READY rises N_WAKE = 1 cycle after the release, at a CLK fall: the first request is taken 37.5 ns after
+the release, its strobe ~45 ns after, against the wake row's 150 ns and the worst measured wake of 17.3 ns
+(ss_cold, CI run of 2026-12-23). Routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (24 cells, a
+50 x 50 um core): setup slack +4.87 ns, hold slack +0.26 ns over the slow and fast corners with a 5 %
+derate, 0 route violations (`make seq-flow`, 2026-12-23). The self-checking bench around the model (SLEEP
+during a write, requests before READY, back-to-back sleep and wake, reset in sleep) and the Icarus reset
+test: 0 failures, 0 unknown outputs (`make seq-sim`). Standby at ff_hot with the sequencer's routed gates
+on the kit's cells and CLK from a kit inverter on the measured supply: 7.84 uA (7.34 without; the routed
+gate netlist carries no wire parasitics and the kit's cell netlists no junction areas).
 
-The real-number model's curves (energy against surviving words, long streams), the
-sequencer's SLEEP/READY interface, and the wake waveform and margin histogram plots.
+## The real-number model (model/tenon_match.sv)
+
+`tcam_core_model` has tcam_core's ports plus `e_search_pj` (supply energy of the last search),
+`t_search_ns` (its delay) and `bias_ok` (the fitted wake time since PD fell has passed; a search before
+it reads X). Its equations (ML1 charged at I1/C1 until STOP, the first-segment threshold, sharing by
+C1/(C1 + C2), a second-segment mismatch's decay, the decision against VREF at the strobe, energy from a
+fixed part, a part per surviving word and a part per moved searchline) are in its header. The `model`
+bench fits it at each corner from block benches of the leaves (sense path extracted) and compares it
+with the compare-only core on the search_delay search: see the README's table for `model_delay` at every
+corner. Long streams on the model (`make model-streams`, docs/model-streams.md): 10,000 searches on
+random tables cost 3.57 +/- 0.21 pJ at tt with 97.5 % of words cut in segment 1; on a table whose first
+six bits are the same in every word (no word cut) 6.21 +/- 0.13 pJ; each word that survives segment 1
+adds ~0.24 pJ at tt. These are model figures; the energy row is judged on transistors.
+
+![energy per search against the words surviving segment 1 (model)](model_energy.png)
+
+## Waveforms (margin and wake benches, nominal sample, extracted sense path; `make plots`)
+
+![ML1 and ML2 of word 0 around the strobe, full match and single second-segment mismatch](ml_waves.png)
+
+![wake from power-down at ss_cold, IBIAS 3.2 uA](wake.png)
+
+## Margin against 300 mismatch samples (`make lead-300`, docs/lead-300.md)
+
+The margin bench at 300 samples at ss_cold and ff_hot (2026-12-23, extracted sense path), the dummy's lead
+and every word's decision under mismatch (design review R2). ss_cold: every sample right, margin 523 mV at
+worst. **ff_hot: 10 of 300 samples latch one word's single mismatch as a match** (every error toward
+match; design notes, 34); the margin row's 30 locked samples are all right. This is open (signoff/pending,
+margin-300).
+
+![margin at the strobe, 300 samples each at ss_cold and ff_hot](margin_hist.png)

@@ -221,4 +221,16 @@ otherwise; each row's figures of record are the CI run's (README).
     Cause: the margin is judged to a few picoseconds and the step was the bound, not the tolerance. Fix: the
     step bounded to 10 ps (benches/write_col.sp): 0.20776 ns at 1e-3 and 0.20774 ns at 1e-4, 0 wrong
     cells in both (runs build/rel4/wc o3, o4 of 2026-12-23; 4.5 minutes a run).
+34. **The 300-sample record fails at ff_hot** (`make lead-300`, 2026-12-23, extracted sense path; the record
+    is docs/lead-300.md). ss_cold: 300 of 300 samples right, margin 523 to 711 mV. ff_hot: in 10 of 300
+    samples one word's mismatch is latched as a match (a 0 read as 1; eight different words, in both
+    searches); in sample 87 it is word 0, whose ML2 read 28 mV at the strobe, 72 mV below VREF, so the margin
+    is printed as 0. Every wrong bit reads toward match, and the model's mlsa2 block bench (tt, nominal)
+    decides "match" with ML2 20 mV below VREF: the second-segment latch has a systematic offset toward match
+    that the 30-sample rows do not see (their samples are the first 30, all right). A likely cause: the margin bench's
+    nominal run at ff_hot (`make plots`, docs/ml_waves.png) shows the mismatching ML2 lifted from ~20 to
+    ~80 mV within 0.3 ns after the strobe; the tail's rise at STROBE kicks ML2 (~13 fF) up through the pair's gate capacitance
+    while VREF, decoupled by 1.5 pF, stays put. Not mended in this landing; it stays in `signoff/pending`
+    (margin-300). Ways to mend, to be measured: the kick matched on the VREF side (a per-word VREF branch
+    of ML2's capacitance behind a resistor), a later strobe at ff_hot, or VREF above 0.1 V.
 

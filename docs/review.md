@@ -27,7 +27,7 @@ the README's table, with the run that made them.
 | F2 loose transients make wrong bits and pass a failing row | `[spice] options = "reltol=1e-3 method=gear klu"` in both configurations; no deck loosens it; each row's figure against reltol 1e-4 in docs/design-notes.md (record) | built |
 | F3 MATCH captured on a fixed delay | capture latch in mlsa2 set and cleared by the fired latch itself; DONE from the dummy word's own mlsa2 capture; `margin_decisions` (every word's decision, 30 samples at ss_cold and ff_hot) and `function` at every corner | built (design notes 24) |
 | F4 delay only at the nominal bias | the datasheet's IBIAS range is 3.2 to 4.8 uA (+/-20 %); the benches sink it through an NMOS mirror (kit devices); `search_delay` at 3.2 uA, `wake` at both ends (its figure is the later) | built |
-| F5 standby leaves out the sequencer and the CLK pin | the sequencer is not built yet; the standby bench still drives CLK from the bench's source | **open**: the sequencer (pending `sequencer`) |
+| F5 standby leaves out the sequencer and the CLK pin | rtl/sequencer.sv routed by the stock flow; its gate netlist on the kit's cells (spice/sequencer_gates.spice, generated) in the standby bench, CLK from a kit inverter on the measured supply, PD from the sequencer; its clock stops in sleep | built: the standby row in CI |
 | F6 write_col cannot see F1 | `write_col` drives bl_driver from the real clk_gate and in_latch, as before this review's fix | built |
 | F7 bias_wake loads VBP with 17 tails | `bias_wake` and `bias_servo` load VBP with the 17 charge sources behind their switches, the dummy comparator's tail and the wire; `stability` (phase margin, loop broken at MD's gate by double injection, the window held open) at every corner | built |
 | F8 CI over its aim, memory-bound | KLU and gear; design notes 22 corrected; CI time in the README | measured |
