@@ -10,7 +10,7 @@
 * window:   the copy brings out the timer node TM2, and vtm holds it at VDD, where it stands when the
 *           window opens: WIN stays high and the servo closed for the .op and the .ac. This hold is a
 *           bench fixture for the analysis, not part of the circuit.
-* stimulus: PD low through 200 ohm; 4 uA out of IBIAS through an on switch (as bias_wake); VREF 0.1 V
+* stimulus: PD low through 200 ohm; 4 uA out of IBIAS through an on switch (as bias_wake); VREF 0.2 V
 *           through 2 kOhm.
 * load:     VBP as in bias_wake: the 17 charge sources (16 words' mlsa1 M1 and the dummy's), each
 *           behind its on charge switch into a 0.3 V match line; the dummy comparator's tail behind its
@@ -40,8 +40,8 @@ rbg bgs bg 200
 xsb ibias bg nsb 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 bib nsb 0 i = 4u*tanh(v(nsb)/0.05)
 
-* VREF: 0.1 V through 2 kOhm
-vrs vrs 0 0.1
+* VREF: 0.2 V through 2 kOhm
+vrs vrs 0 0.2
 rref vrs vref 2k
 
 * match-line and tail common-source levels; charge source no. 1 measured through a 0 V source

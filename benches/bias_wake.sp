@@ -28,8 +28,8 @@ rbg bgs bg 200
 xsb ibias bg nsb 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 bib nsb 0 i = 4u*tanh(v(nsb)/0.05)
 
-* VREF: 0.1 V through 2 kOhm
-vrs vrs 0 0.1
+* VREF: 0.2 V through 2 kOhm
+vrs vrs 0 0.2
 rref vrs vref 2k
 
 * match-line and tail common-source levels; charge source no. 1 and the tail measured through 0 V sources

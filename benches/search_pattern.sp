@@ -15,8 +15,8 @@ vload vload 0 {vdd}
 iref 0 nref 4u
 xnref nref nref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnsnk ibias nref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* VREF from the chip's reference, 0.1 V through 2 kOhm
-vref vref_s 0 0.1
+* VREF from the chip's reference, 0.2 V through 2 kOhm
+vref vref_s 0 0.2
 rref vref_s vref 2k
 
 * ---- the macro

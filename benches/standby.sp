@@ -31,8 +31,8 @@ rrstn rstn_src rst_n 200
 * the measured supply, which charges the CLK pins of the core and the sequencer (design review F5)
 xclki clk 0 0 vload vload clkb sky130_fd_sc_hd__inv_2
 xclkd clkb 0 0 vdd vdd clk_pin sky130_fd_sc_hd__inv_2
-* VREF from the chip's reference, 0.1 V through 2 kOhm
-vref vref_s 0 0.1
+* VREF from the chip's reference, 0.2 V through 2 kOhm
+vref vref_s 0 0.2
 rref vref_s vref 2k
 
 * ---- the macro: the sequencer gates WE and SEARCH with READY and drives PD

@@ -12,8 +12,8 @@
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 .include $ROOT/benches/wake.stim
-* VREF from the chip's reference, 0.1 V through 2 kOhm
-vref vref_s 0 0.1
+* VREF from the chip's reference, 0.2 V through 2 kOhm
+vref vref_s 0 0.2
 rref vref_s vref 2k
 
 * ---- the macro

@@ -35,7 +35,7 @@ parameters written (`name value` lines, `#` comments) are those that model/tenon
     clear_ns         STROBE to MATCH cleared in a word cut in segment 1
   bias (bias_wake)
     wake_ns          release of power-down to M1's current within 2 % of its final value
-  vref_v             the reference the benches apply (0.1 V)
+  vref_v             the reference the benches apply (0.2 V)
 
 Fails (FitError, exit 1, no file written) on a missing or unreadable log, a figure missing or printed twice
 with different values, a value that is not a finite number, a figure out of its physical range (a slope,
@@ -48,7 +48,7 @@ import re
 import sys
 from pathlib import Path
 
-VREF_V = 0.1            # every model bench applies VREF = 0.1 V (through 2 kOhm)
+VREF_V = 0.2            # every model bench applies VREF = 0.2 V (through 2 kOhm)
 LINES_MOVED = 32        # the front bench moves every searchline pair before its first measured search
 BIAS_CYCLE_NS = 25.0    # the dummy bench's energy window
 

@@ -35,7 +35,7 @@ xnref nref nref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 xnsnk ibias nref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpd pd 0 0
 xb vdd_b 0 ibias vref pd vbp bias_mirror
-vrs vrs 0 0.1
+vrs vrs 0 0.2
 rref vrs vref 2k
 
 * ---- stimulus: CLKC and EVAL (200 ohm, 100 ps edges); the key all ones on the searchlines

@@ -5,14 +5,14 @@
 *           (MLSO high) decides dV = +10 ... +400 mV (MATCH rises) on six latches and +300 mV on three; the
 *           third decides dV = -50, -100, -300 mV on those three (MATCH falls), while the six are cut (MLSO
 *           low: MATCH cleared by RSA AND RSB). STROBE, MLSO, MLSOB through 200 ohm, 100 ps edges.
-* load:     MATCH into a kit inverter and 10 fF (as search_delay); VREF from 0.1 V through 2 kOhm with the
+* load:     MATCH into a kit inverter and 10 fF (as search_delay); VREF from 0.2 V through 2 kOhm with the
 *           bias_mirror's decoupling MIM (27 x 28 um) on it; the searchlines (all ones) through 200 ohm
 * measure:  each decision from STROBE's rise to MATCH's crossing of VDD/2
 .param t_s0=10n t_m=14n t_l1=12n t_s1=20n t_l2=24n t_cut=24n t_s2=30n t_w=1.5n
 
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
-vrs vrs 0 0.1
+vrs vrs 0 0.2
 rref vrs vref 2k
 xcr vref 0 sky130_fd_pr__cap_mim_m3_1 W=27 L=28 MF=1 m=1
 vslh slhs 0 {vdd}
@@ -34,23 +34,23 @@ rmsb msbs mlso_b 200
 vmsbb msbbs 0 pwl(0 {vdd} {t_m} {vdd} {t_m+100p} 0)
 rmsbb msbbs mlsob_b 200
 * ML2 levels: dV above VREF for the first decision; the last three below VREF for the second
-vml0 mls0 0 pwl(0 0 {t_l1} 0 {t_l1+100p} {0.1+0.01})
+vml0 mls0 0 pwl(0 0 {t_l1} 0 {t_l1+100p} {0.2+0.01})
 rml0 mls0 ml2_0 20k
-vml1 mls1 0 pwl(0 0 {t_l1} 0 {t_l1+100p} {0.1+0.02})
+vml1 mls1 0 pwl(0 0 {t_l1} 0 {t_l1+100p} {0.2+0.02})
 rml1 mls1 ml2_1 20k
-vml2 mls2 0 pwl(0 0 {t_l1} 0 {t_l1+100p} {0.1+0.05})
+vml2 mls2 0 pwl(0 0 {t_l1} 0 {t_l1+100p} {0.2+0.05})
 rml2 mls2 ml2_2 20k
-vml3 mls3 0 pwl(0 0 {t_l1} 0 {t_l1+100p} {0.1+0.1})
+vml3 mls3 0 pwl(0 0 {t_l1} 0 {t_l1+100p} {0.2+0.1})
 rml3 mls3 ml2_3 20k
-vml4 mls4 0 pwl(0 0 {t_l1} 0 {t_l1+100p} {0.1+0.2})
+vml4 mls4 0 pwl(0 0 {t_l1} 0 {t_l1+100p} {0.2+0.2})
 rml4 mls4 ml2_4 20k
-vml5 mls5 0 pwl(0 0 {t_l1} 0 {t_l1+100p} {0.1+0.4})
+vml5 mls5 0 pwl(0 0 {t_l1} 0 {t_l1+100p} {0.2+0.4})
 rml5 mls5 ml2_5 20k
-vml6 mls6 0 pwl(0 0 {t_l1} 0 {t_l1+100p} 0.4 {t_l2} 0.4 {t_l2+100p} {0.1-0.05})
+vml6 mls6 0 pwl(0 0 {t_l1} 0 {t_l1+100p} 0.4 {t_l2} 0.4 {t_l2+100p} {0.2-0.05})
 rml6 mls6 ml2_6 20k
-vml7 mls7 0 pwl(0 0 {t_l1} 0 {t_l1+100p} 0.4 {t_l2} 0.4 {t_l2+100p} {0.1-0.1})
+vml7 mls7 0 pwl(0 0 {t_l1} 0 {t_l1+100p} 0.4 {t_l2} 0.4 {t_l2+100p} {0.2-0.1})
 rml7 mls7 ml2_7 20k
-vml8 mls8 0 pwl(0 0 {t_l1} 0 {t_l1+100p} 0.4 {t_l2} 0.4 {t_l2+100p} {0.1-0.3})
+vml8 mls8 0 pwl(0 0 {t_l1} 0 {t_l1+100p} 0.4 {t_l2} 0.4 {t_l2+100p} {0.2-0.3})
 rml8 mls8 ml2_8 20k
 
 * ---- the latches (MLRST low: the bench holds ML2)

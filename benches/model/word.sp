@@ -28,8 +28,8 @@ xnref nref nref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 xnsnk ibias nref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpd pd 0 0
 xb vdd 0 ibias vref pd vbp bias_mirror
-* VREF: 0.1 V through 2 kOhm
-vrs vrs 0 0.1
+* VREF: 0.2 V through 2 kOhm
+vrs vrs 0 0.2
 rref vrs vref 2k
 
 * ---- searchlines: the key all ones (SL high, SLB low); every word's digit 1 matches it

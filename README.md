@@ -135,6 +135,8 @@ ranges allow beyond the locked five, docs/crossings.md).
 - The real-number model (`model/tenon_match.sv`, `tcam_core_model`) is fitted at each corner by the
   `model` bench from block benches of the leaves (`benches/model/`, `benches/bias_wake.sp`) and compared
   with the compare-only core on the same search; its long streams are `make model-streams`.
+- VREF is 0.2 V (the architecture's ~0.1 V left too little room below it for the second-segment latch's
+  offset toward match at ff_hot; design notes, 34 and 35).
 - The compare-only view (`spice/tcam_core_cmp.spice`, `spice/tcam_array_cmp.spice`) has
   the whole search path and a fixed table tied to the rails, without the write path;
   search_delay, wake and margin use it, because every kit MOS costs ~0.7 MB and a share

@@ -19,7 +19,7 @@ results table names the run of each figure and its source.
 | MATCH15..0 | out | MATCH[w] = 1 when word w matches; each bit changes when its word's second-segment latch, fired at the strobe, has decided (a word cut in the first segment reads 0 from the strobe on), and holds until the next search's strobe |
 | VALID | out | high once the dummy word's own latch, fired at the same strobe, has decided and two stages more: after every MATCH bit of this search; low from the next CLK rise |
 | IBIAS | analog in | bias current sunk from the macro's PMOS diode, 4 uA nominal, 3.2 to 4.8 uA (+/-20 %); the search delay is specified at 3.2 uA, the wake-up at both ends |
-| VREF | analog in | second-segment reference, 0.1 V; decoupled by 1.5 pF inside |
+| VREF | analog in | second-segment reference, 0.2 V (design notes, 35); decoupled by 1.5 pF inside |
 | PD | in | power-down; changes only at a CLK fall |
 
 ## Functions
@@ -101,7 +101,7 @@ adds ~0.24 pJ at tt. These are model figures; the energy row is judged on transi
 
 ![energy per search against the words surviving segment 1 (model)](model_energy.png)
 
-## Waveforms (margin and wake benches, nominal sample, extracted sense path; `make plots`)
+## Waveforms (margin and wake benches, nominal sample, extracted sense path; `make plots` of 2026-12-23, made with VREF at 0.1 V, before design notes 35)
 
 ![ML1 and ML2 of word 0 around the strobe, full match and single second-segment mismatch](ml_waves.png)
 
@@ -112,7 +112,7 @@ adds ~0.24 pJ at tt. These are model figures; the energy row is judged on transi
 The margin bench at 300 samples at ss_cold and ff_hot (2026-12-23, extracted sense path), the dummy's lead
 and every word's decision under mismatch (design review R2). ss_cold: every sample right, margin 523 mV at
 worst. **ff_hot: 10 of 300 samples latch one word's single mismatch as a match** (every error toward
-match; design notes, 34); the margin row's 30 locked samples are all right. This is open (signoff/pending,
-margin-300).
+match; design notes, 34), with VREF at 0.1 V. VREF is now 0.2 V (design notes, 35): the locked rows' 30
+samples pass at both corners; the 300-sample record is to be run again on it (signoff/pending, margin-300).
 
 ![margin at the strobe, 300 samples each at ss_cold and ff_hot](margin_hist.png)

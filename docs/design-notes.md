@@ -233,4 +233,15 @@ otherwise; each row's figures of record are the CI run's (README).
     while VREF, decoupled by 1.5 pF, stays put. Not mended in this landing; it stays in `signoff/pending`
     (margin-300). Ways to mend, to be measured: the kick matched on the VREF side (a per-word VREF branch
     of ML2's capacitance behind a resistor), a later strobe at ff_hot, or VREF above 0.1 V.
+35. **VREF raised from 0.1 to 0.2 V** (mends 34 at 30 samples). Once the remaining leaves were redrawn, their
+    devices came in another order, so signoff's fixed seeds drew other mismatch values for the same sample
+    numbers; the CI run of 2026-12-23 on commit ec25976 then met in the locked 30 samples what the 300-sample
+    record had shown: sense_decisions (and margin_decisions) read 1 wrong bit at ff_hot sample 29, word 1's
+    mismatch latched as a match (its ML2 at ~20 mV, VREF 0.1 V). Cause: the offset toward match of entry 34,
+    against 80 mV of room below VREF. Fix: VREF at 0.2 V, which leaves ~180 mV below it for a mismatch's
+    decayed ML2 (~20 to 30 mV at the strobe) and ~300 mV above it for a match (ML2 >= ~500 mV at ff_hot and
+    ss_cold in the margin record). The margin bench at ff_hot, 30 samples (runs build/vref o_0p1, o_0p15,
+    o_0p2 of 2026-12-23): 1 wrong bit at 0.1 V (sample 29), 0 at 0.15 V and at 0.2 V. The architecture gives
+    VREF "~0.1 V"; the datasheet now gives 0.2 V. The offset itself is not mended (entry 34); the 300-sample
+    record is to be run again at 0.2 V.
 
