@@ -38,10 +38,14 @@ Limits are the specification's ("tenon-match: specification", binding rows), loc
 (mlsa1, mlsa2, dummy_sense) extracted from its drawn layout and every other leaf a
 schematic with estimated wire loads; **schematic** means all leaves as schematics.
 
-The figures come from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit a727e84 with an
-empty HOME, `signoff run` on both configurations, 54 minutes); the design files of this commit are the ones
-that run simulated (later commits changed only the layout scripts' structure, with identical drawn cells,
-and documents). Source: extracted sense path (mlsa1, mlsa2, dummy_sense), every other leaf a schematic.
+**Which design these figures describe.** The core rows come from the CI run of 2026-12-23 on a clean clone
+of commit a727e84 (54 minutes), with VREF at 0.1 V. Since then VREF is 0.2 V (design notes, 35: at 0.1 V
+the 300-sample margin record and, after the leaves were redrawn, one locked sample at ff_hot latched a
+mismatch as a match), so those figures are of the design before that mend; a clean-clone CI run of the
+current design (commit 483660e) was started on 2026-12-23 at 18:30, and its figures replace these once it
+has ended. The sequencer, model and flow rows come from their own runs of 2026-12-23 (named in the row),
+made with VREF at 0.1 V. Source: extracted sense path (mlsa1, mlsa2, dummy_sense), every other leaf a
+schematic, unless the row says otherwise.
 
 | row (specification) | limit | figure | corners | state |
 |---|---|---|---|---|
@@ -50,18 +54,25 @@ and documents). Source: extracted sense path (mlsa1, mlsa2, dummy_sense), every 
 | 2 search_delay, searchline edge to outputs valid, 1.62 V, IBIAS 3.2 uA (low end) | <= 8 ns | tt 5.37, ss_cold 6.67, ff_hot 4.50, sf_cold 5.83, fs_hot 5.51 | all five | met |
 | 3 energy a search, the pattern at 40 MHz, whole macro | <= 4 pJ | 5.22 (4.31 with every leaf a schematic, run sp6_tt) | tt | **missed** (pending, two recorded attempts) |
 | stretch: energy | <= 2 pJ | 5.22 | tt | missed (gates nothing) |
-| 4 standby current, PD, bias gated off, 1.98 V, 85 C | <= 10 uA | 7.34 (without the sequencer: design review F5, pending) | ff_hot | met |
+| 4 standby current, PD, bias gated off, 1.98 V, 85 C | <= 10 uA | 7.34 in the CI run, without the sequencer; 7.84 with the sequencer's routed gates on the kit's cells and CLK from a kit inverter (run seq/run_standby, `signoff sim ... standby --corner ff_hot`) | ff_hot | met |
 | 4 standby_retention | 0 wrong bits | 0 | ff_hot | met |
 | 5 wake, release to first correct search, worse of IBIAS 3.2 and 4.8 uA | <= 150 ns | tt 15.9, ss_cold 17.3, ff_hot 15.2, sf_cold 16.6, fs_hot 15.9 | all five | met |
 | 6 margin at the strobe, 30 mismatch samples | >= 60 mV | ss_cold 533 to 689, ff_hot 482 to 635 | ss_cold, ff_hot | met |
 | margin_decisions (the project's own row) | 0 wrong bits | 0 in every sample | ss_cold, ff_hot | met |
-| sense_margin (signoff/sense_path.toml: DRC, LVS, extraction pass) | >= 60 mV | the same 60 samples, 482 to 689 | ss_cold, ff_hot | met |
+| sense_margin (signoff/sense_path.toml: DRC, LVS, extraction pass) | >= 60 mV | at VREF 0.2 V, CI run on 483660e: ss_cold 537 to 675, ff_hot 494 to 647; sense_decisions 0 in every sample; `SIGNOFF PASS sense_path` | ss_cold, ff_hot | met |
 | stability: the bias servo's phase margin | >= 45 deg | tt 68.8, ss_cold 71.5, ff_hot 66.7, sf_cold 72.7, fs_hot 63.0 | all five | met |
-| 7 model_delay against transistors | <= 15 % | no model yet | all five | not built (pending) |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | no sequencer yet | | not built (pending) |
+| 7 model_delay against transistors (model against the compare-only core, same search) | <= 15 % | tt 1.13, ss_cold 2.07, ff_hot 1.25, sf_cold 1.35, fs_hot 1.50 (energy within 2.4, 1.6, 5.1, 2.0, 5.0 %) | all five | met (runs model/run_* of `signoff sim ... model`) |
+| logic_bench: self-checking sequencer bench around the model | 0 failed checks | 0 (244 searches, 113 writes, 154 early requests checked) | no corner (Icarus) | met (`make seq-sim`) |
+| logic_reset: X or Z outputs after reset | 0 | 0 | no corner | met |
+| flow_setup, flow_hold: the routed sequencer, slow and fast corners, 5 % derate | >= 0 ns | setup +4.87, hold +0.26 | slow, fast | met (`make seq-flow`) |
+| flow_route: detailed-route violations | 0 | 0 | | met |
 
-Planted faults, each caught in that run: `guard_set_from_first_tap` (strobe guard from the first tap; the
-margin row fails) and `mlsa2_pair_strip_not_mirrored` (a strip of mlsa2's pair drawn unmirrored; LVS fails).
+Planted faults: `guard_set_from_first_tap` (strobe guard from the first tap; caught by the margin row in
+the CI run of a727e84, now aimed at the wake row, which fails on it: run gf_wk), `mlsa2_pair_strip_not_mirrored`
+(a strip of mlsa2's pair drawn unmirrored; LVS fails in that CI run), `guard_stage_long_pullup` (a guard
+pull-up drawn at L = 5: search_delay 10.5 ns at ss_cold, and the model's fitted STOP-to-STROBE time moves
+from 1.6 to 5.7 ns) and `wake_count_one_short` (READY at the release: the logic bench reads 295 failures);
+the last two were run on patched copies, not yet by `signoff run`.
 
 Every unmet row and every part not built yet is in `signoff/pending`, with its figure
 and reason.
