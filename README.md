@@ -67,6 +67,13 @@ schematic, unless the row says otherwise.
 | flow_setup, flow_hold: the routed sequencer, slow and fast corners, 5 % derate | >= 0 ns | setup +4.87, hold +0.26 | slow, fast | met (`make seq-flow`) |
 | flow_route: detailed-route violations | 0 | 0 | | met |
 
+Partial figures of the clean-clone CI run of 483660e (VREF 0.2 V), read from its run folders at 19:11 while
+it was still running (margin, model, logic, flow and faults not yet judged then): function 0 wrong bits at
+tt, ss_cold, ff_hot, sf_cold (fs_hot still running); energy 5.20 pJ at tt; search_delay tt 5.69, ss_cold
+7.20, ff_hot 4.66, sf_cold 6.37, fs_hot 5.72 ns (a higher VREF leaves a match less overdrive: +0.5 ns at
+ss_cold, still under 8); wake tt 15.96, ss_cold 17.54, ff_hot 15.27, sf_cold 16.87, fs_hot 16.00 ns;
+standby with the sequencer 8.82 uA at ff_hot, retention 0.
+
 Planted faults: `guard_set_from_first_tap` (strobe guard from the first tap; caught by the margin row in
 the CI run of a727e84, now aimed at the wake row, which fails on it: run gf_wk), `mlsa2_pair_strip_not_mirrored`
 (a strip of mlsa2's pair drawn unmirrored; LVS fails in that CI run), `guard_stage_long_pullup` (a guard
