@@ -67,9 +67,9 @@ schematic, unless the row says otherwise.
 | flow_setup, flow_hold: the routed sequencer, slow and fast corners, 5 % derate | >= 0 ns | setup +4.87, hold +0.26 | slow, fast | met (`make seq-flow`) |
 | flow_route: detailed-route violations | 0 | 0 | | met |
 
-Partial figures of the clean-clone CI run of 483660e (VREF 0.2 V), read from its run folders at 19:11 while
-it was still running (margin, model, logic, flow and faults not yet judged then): function 0 wrong bits at
-tt, ss_cold, ff_hot, sf_cold (fs_hot still running); energy 5.20 pJ at tt; search_delay tt 5.69, ss_cold
+Partial figures of the clean-clone CI run of 483660e (VREF 0.2 V), read from its run folders at 19:19 while
+it was still running (model, logic, flow and faults not yet judged then): function 0 wrong bits at
+every corner; margin_decisions 0 in the 55 of 60 margin samples done by then; energy 5.20 pJ at tt; search_delay tt 5.69, ss_cold
 7.20, ff_hot 4.66, sf_cold 6.37, fs_hot 5.72 ns (a higher VREF leaves a match less overdrive: +0.5 ns at
 ss_cold, still under 8); wake tt 15.96, ss_cold 17.54, ff_hot 15.27, sf_cold 16.87, fs_hot 16.00 ns;
 standby with the sequencer 8.82 uA at ff_hot, retention 0.
