@@ -5,7 +5,7 @@
 # Left to right: the ML2 reset and Npass (MPASS) beside the ML2 pin; fire = NAND(STROBE, MLSO); the tail
 # (two fingers of 1 um on one strip); the input pair; the latch (MXA, MXB over MNA, MNB on shared gates,
 # the resets of OA, OB, pa, pb); the capture latch MQ/MQB; the MATCH inverter.
-# The pair MPA/MPB (W 2, L 0.5 each) is two fingers of 1 um a side, common-centroid (A B B A) in two
+# The pair MPA/MPB (W 2 each, L 0.5 and 0.52) is two fingers of 1 um a side, common-centroid (A B B A) in two
 # mirrored groups on diffusions of their own, with dummy poly stripes over field at the gates' pitch at
 # both ends and between the groups (see below): no dummy device hangs on pa, pb, OA or OB.
 # Rails VSS (bottom) and VDD (top) on metal1, cs on a metal1 bar over the strips; metal1 runs across
@@ -92,7 +92,7 @@ p m1 [expr {$P(FIp) - 0.03}] 0.425 [expr {$P(FIn) + 0.245}] 0.745
 
 # ---------------------------------------------------------------- tail and input pair
 # The tail's two fingers (W 1, gate fire) on one strip left of the pair, cs between them. The pair is
-# common-centroid: two fingers of W 1 L 0.5 a side in two groups, each on its own diffusion (W 1, as
+# common-centroid: two fingers of W 1 (L 0.5 for A, 0.52 for B) a side in two groups, each on its own diffusion (W 1, as
 # tall as the tail's), the second the mirror of the first, so that the gates run A B B A and A's and
 # B's centroids coincide:
 #   VDD | MTAIL | cs | MTAIL | VDD   D   pa | A | cs | B | pb   D   pb | B | cs | A | pa   D
@@ -103,16 +103,19 @@ p m1 [expr {$P(FIp) - 0.03}] 0.425 [expr {$P(FIn) + 0.245}] 0.745
 # each, each between its own input's finger and a dummy stripe. Their contacts cover only the lower
 # half of the diffusion (two cuts each), below the cs bar: their li stays short and clear of it.
 set L 0.5
+# MPB (VREF) at L 0.52: the latch's offset toward match cancelled (xschem/mlsa2.sch)
+set LB 0.52
 set x [strip pdiff pdc 3.70 2.04 3.04 {{c VT1} {g 0.15 gT1} {c cT} {g 0.15 gT2} {c VT2}}]
 set x [dummy [expr {$x + 0.075}]]
 set x [strip pdiff pdc [expr {$x + 0.075}] 2.04 3.04 \
-  [list {c paL 2.61} [list g $L A1] {w s1 0.345} [list g $L B1] {c pbL 2.61}]]
+  [list {c paL 2.61} [list g $L A1] {w s1 0.345} [list g $LB B1] {c pbL 2.61}]]
 set x [dummy [expr {$x + 0.075}]]
 set x [strip pdiff pdc [expr {$x + 0.075}] 2.04 3.04 \
-  [list {c pbR 2.61} [list g $L B2] {w s2 0.345} [list g $L A2] {c paR 2.61}]]
+  [list {c pbR 2.61} [list g $LB B2] {w s2 0.345} [list g $L A2] {c paR 2.61}]]
 set xe [dummy [expr {$x + 0.075}]]
 tovdd $P(VT1); tovdd $P(VT2)
-foreach g {A1 B1 B2 A2} {set gx($g) [expr {$P($g) + $L / 2}]}
+foreach g {A1 A2} {set gx($g) [expr {$P($g) + $L / 2}]}
+foreach g {B1 B2} {set gx($g) [expr {$P($g) + $LB / 2}]}
 puts "$cell: pair centroids A [format %.3f [expr {($gx(A1) + $gx(A2)) / 2}]],\
   B [format %.3f [expr {($gx(B1) + $gx(B2)) / 2}]] um"
 # the tail's gates joined under the strip and contacted under cs, down to fire

@@ -83,7 +83,8 @@ def test_known_wake_time():
     got = dict(CYCLES)
     got[4], got[5] = 0x0000, 0xFFFF
     d, e = case("known", got)
-    ns, before = wake_post.wake(d, e)
+    ns, before, woke = wake_post.wake(d, e)
+    assert woke
     assert strobe(6) == pytest.approx(176.85 * NS, abs=1e-15)
     assert ns == pytest.approx(58.50, abs=0.01)
     assert before == errors(0x2499, 0x0000) + errors(0x0402, 0xFFFF) == 6 + 14
@@ -98,7 +99,8 @@ def test_known_wake_time():
 def test_start_of_the_trailing_right_run(name, wrong_cycles, first):
     got = {k: wrong(x) if k in wrong_cycles else x for k, x in CYCLES}
     d, e = case(name, got)
-    ns, before = wake_post.wake(d, e)
+    ns, before, woke = wake_post.wake(d, e)
+    assert woke
     assert ns == pytest.approx((strobe(first) - RELEASE) / NS, abs=0.01)
     assert before == 16 * len([k for k in wrong_cycles if k < first])
 
@@ -113,6 +115,19 @@ def test_last_pd_fall_and_first_strobe_rise(name, kw):
     got[4], got[5] = 0x0000, 0xFFFF
     d, e = case(name, got, **kw)
     assert wake_post.wake(d, e)[0] == pytest.approx(58.50, abs=0.01)
+
+
+def test_never_woke_is_a_lower_bound():
+    """The last search wrong (cycles 4 and 11 wrong): no wake inside the run. wake_ns is the release to
+    the run's end, 320 - 118.35 = 201.65 ns (from the last strobe it would read 177.75, from the first
+    183.35 ns short of it), and the errors are those of every search, 16 + 16."""
+    got = dict(CYCLES)
+    got[4], got[11] = wrong(got[4]), wrong(got[11])
+    d, e = case("never_woke", got)
+    ns, before, woke = wake_post.wake(d, e)
+    assert not woke
+    assert ns == pytest.approx(201.65, abs=0.01)
+    assert before == 32
 
 
 def run_main(monkeypatch, tmp_path, data, expect, data_hi="same"):
@@ -136,8 +151,9 @@ def test_main_prints_the_figures(monkeypatch, tmp_path, capsys):
     d, e = case("known", got)
     assert run_main(monkeypatch, tmp_path, d, e) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "wake_lo_ns = 58.500", "wake_lo_errors = 20", "wake_hi_ns = 58.500", "wake_hi_errors = 20",
-        "wake_ns = 58.500", "wake_errors = 20"]
+        "wake_lo_ns = 58.500", "wake_lo_errors = 20", "wake_lo_woke = 1",
+        "wake_hi_ns = 58.500", "wake_hi_errors = 20", "wake_hi_woke = 1",
+        "wake_ns = 58.500", "wake_errors = 20", "wake_woke = 1"]
 
 
 @pytest.mark.parametrize("later", ["lo", "hi"])
@@ -157,6 +173,26 @@ def test_main_takes_the_later_end(later, monkeypatch, tmp_path, capsys):
     assert out["wake_errors"] == "16"
 
 
+@pytest.mark.parametrize("late", ["lo", "hi"])
+def test_main_takes_the_run_that_never_woke(late, monkeypatch, tmp_path, capsys):
+    """One run woke at cycle 5 (33.20 ns), the other never did (its bound, 201.65 ns): the bound is
+    printed with wake_woke = 0, in both orders. A bound below a woken figure would still be the later."""
+    woke, never = dict(CYCLES), dict(CYCLES)
+    woke[4] = wrong(woke[4])
+    never[11] = wrong(never[11])
+    w, e = case("end_slow", woke)
+    n_, _ = case("never_woke_last", never)
+    lo, hi = (n_, w) if late == "lo" else (w, n_)
+    assert run_main(monkeypatch, tmp_path, lo, e, data_hi=hi) == 0
+    cap = capsys.readouterr()
+    out = dict(ln.split(" = ") for ln in cap.out.splitlines())
+    assert float(out["wake_ns"]) == pytest.approx(201.65, abs=0.01) and out["wake_woke"] == "0"
+    assert out[f"wake_{late}_woke"] == "0" and out[f"wake_{'hi' if late == 'lo' else 'lo'}_woke"] == "1"
+    assert out["wake_errors"] == "16" and "lower bound" in cap.err
+    assert wake_post.worst([(201.65, 16, False), (250.0, 0, True)])[2] is False
+    assert wake_post.worst([(250.0, 0, True), (201.65, 16, False)])[2] is False
+
+
 def test_main_in_the_project_root_with_the_committed_pattern(monkeypatch, tmp_path, capsys):
     """The committed benches/wake.expect, read from the project's root: its first search wrong, the
     rest right; the release 1.65 ns before the first search's cycle."""
@@ -173,21 +209,22 @@ def test_main_in_the_project_root_with_the_committed_pattern(monkeypatch, tmp_pa
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert wake_post.main() == 0
     want = (strobe(cycles[1][0]) - release) / NS
-    ns, n = (ln.split(" = ") for ln in capsys.readouterr().out.splitlines()[-2:])
+    ns, n, w = (ln.split(" = ") for ln in capsys.readouterr().out.splitlines()[-3:])
     assert ns[0] == "wake_ns" and float(ns[1]) == pytest.approx(want, abs=0.01)
-    assert n == ["wake_errors", "16"]
+    assert n == ["wake_errors", "16"] and w == ["wake_woke", "1"]
 
 
 def bad(case_):
     """(data, expect) of a failing case, written to tests/cases/wake_bad_*; None for a missing file."""
-    slug = "bad_" + case_.replace(" ", "_").replace("'", "").replace("(", "").replace(")", "")
+    slug = "bad_" + case_.replace(" ", "_").replace("'", "").replace("(", "").replace(")", "").replace(",", "")
     got = dict(CYCLES)
     got[4] = wrong(got[4])
     kw = {}
     if case_ == "no PD fall":
         kw["release"] = None
-    if case_ == "last search wrong":
+    if case_ == "last search wrong, the run within the wake limit":
         got[11] = wrong(got[11])
+        kw["release"] = 175 * NS                 # the run ends 145 ns later, within the 150 ns limit
     if case_ == "no strobe in the first right search":
         kw["strobes"] = [k for k, _ in CYCLES if k != 5]
     if case_ == "strobe before the release":
@@ -213,7 +250,7 @@ def bad(case_):
 
 
 @pytest.mark.parametrize("case_", [
-    "no PD fall", "last search wrong", "no strobe in the first right search", "strobe before the release",
+    "no PD fall", "last search wrong, the run within the wake limit", "no strobe in the first right search", "strobe before the release",
     "missing data file", "missing high-end data file", "missing expect file", "truncated last row", "data end before the last cycle's end",
     "non-numeric value", "garbled expect", "missing column v(pd)", "missing column strobe",
     "missing column v(vdd)", "missing column v(valid)", "missing column v(match9)",

@@ -85,13 +85,17 @@ C {sky130_fd_pr/pfet_01v8.sym} 1020 -690 0 1 {name=MTAIL W=2.0 L=0.15 nf=1 mult=
 T {switched tail: ~150 uA for the
 ~0.5 ns of a decision} 990 -656 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -540 0 0 {name=MPA W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {pair, ML2 side: PMOS for inputs near VREF (~0.1 V);
-W*L = 1 um2, 3-sigma offset ~30 mV against ~90 mV below
-VREF (mismatch) and > 200 mV above (match); W/L = 4 for
+T {pair, ML2 side: PMOS for inputs near VREF (0.2 V);
+W*L = 1 um2, 3-sigma offset ~30 mV against ~170 mV below
+VREF (mismatch) and > 300 mV above (match); W/L = 4 for
 current: W = 1, L = 1 halved the drain charge but took
 1.7 ns to decide at ss_cold, extracted} 830 -506 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -540 0 1 {name=MPB W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {pair, VREF side: matched to MPA} 1230 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -540 0 1 {name=MPB W=2 L=0.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pair, VREF side: as MPA but L = 0.52, a few % weaker:
+it cancels the latch's offset toward match (the tail's
+kick on a floating ML2 against a decoupled VREF, and the
+drawn latch): a nominal trip 20 mV below VREF to VREF
+at the five corners, from 20 to 50 mV below at L = 0.5} 1230 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 -400 0 1 {name=MXA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {latch, cross-coupled PMOS: 0.84 for a quick regeneration (0.64 was 0.2 ns slower at ss_cold)} 810 -366 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 -400 0 0 {name=MXB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

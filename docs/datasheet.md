@@ -19,7 +19,7 @@ results table names the run of each figure and its source.
 | MATCH15..0 | out | MATCH[w] = 1 when word w matches; each bit changes when its word's second-segment latch, fired at the strobe, has decided (a word cut in the first segment reads 0 from the strobe on), and holds until the next search's strobe |
 | VALID | out | high once the dummy word's own latch, fired at the same strobe, has decided and two stages more: after every MATCH bit of this search; low from the next CLK rise |
 | IBIAS | analog in | bias current sunk from the macro's PMOS diode, 4 uA nominal, 3.2 to 4.8 uA (+/-20 %); the search delay is specified at 3.2 uA, the wake-up at both ends |
-| VREF | analog in | second-segment reference, 0.2 V (design notes, 35); decoupled by 1.5 pF inside |
+| VREF | analog in | second-segment reference, 0.2 V (design notes, 35); decoupled by 1.5 pF inside; each word's latch trips 5 to 15 mV below it (below) |
 | PD | in | power-down; changes only at a CLK fall |
 
 ## Functions
@@ -56,6 +56,21 @@ later key shortens it):
 | 0.1 ns | 5.04 | 6.25 | 4.14 | 5.44 | 5.13 |
 | 0 ns | 4.90 | fails | 4.04 | 5.31 | 5.02 |
 | -0.1 ns | fails | fails | fails | fails | fails |
+
+## Second-segment latch trip (benches/mlsa2_trip.sp, extracted mlsa2, nominal)
+
+Nine latches fire on one VREF (0.2 V) with ML2 held through 20 kOhm at VREF - 60 ... + 20 mV; the trip is the
+midpoint between the highest level read as a mismatch and the lowest read as a match, to the ladder's
+10 mV (runs build/signoff/trip_lb and trip_old of 2026-12-23; design notes, 38):
+
+| input pair | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| MPA L 0.5, MPB L 0.52 (the design) | -15 mV | -15 | -15 | -15 | -5 |
+| both L 0.5 (before design notes 38) | -35 mV | -25 | -45 | -25 | -35 |
+
+A word's single second-segment mismatch leaves ML2 at ~20 to 30 mV at the strobe and a match at 500 mV or
+more (margin bench), against a trip at ~190 mV; the pair's own mismatch (3 sigma ~30 mV) adds to the trip
+in each word and is what the margin samples judge.
 
 ## Energy by block (transistors)
 
@@ -95,9 +110,11 @@ fixed part, a part per surviving word and a part per moved searchline) are in it
 bench fits it at each corner from block benches of the leaves (sense path extracted) and compares it
 with the compare-only core on the search_delay search: see the README's table for `model_delay` at every
 corner. Long streams on the model (`make model-streams`, docs/model-streams.md): 10,000 searches on
-random tables cost 3.57 +/- 0.21 pJ at tt with 97.5 % of words cut in segment 1; on a table whose first
-six bits are the same in every word (no word cut) 6.21 +/- 0.13 pJ; each word that survives segment 1
-adds ~0.24 pJ at tt. These are model figures; the energy row is judged on transistors.
+random tables cost 3.57 +/- 0.20 pJ at tt with 97.5 % of words cut in segment 1; on a table whose first
+six bits are the same in every word (no word cut) 6.15 +/- 0.13 pJ; each word that survives segment 1
+adds ~0.17 pJ at tt ((6.15 - 3.57) / 15.6 more survivors). These are model figures (run
+build/signoff/model_streams of 2026-12-23, VREF 0.2 V, the pair of design notes 38); the energy row is
+judged on transistors, where the pattern's cycles fit 3.70 pJ + 0.186 pJ a survivor (design notes, 37).
 
 ![energy per search against the words surviving segment 1 (model)](model_energy.png)
 

@@ -245,3 +245,57 @@ otherwise; each row's figures of record are the CI run's (README).
     VREF "~0.1 V"; the datasheet now gives 0.2 V. The offset itself is not mended (entry 34); the 300-sample
     record is to be run again at 0.2 V.
 
+
+## Third landing (2026-12-23, evening)
+
+36. **A macro that never woke gave the wake row no figure.** (CI run of 2026-12-23 on commit beba434) The
+    planted fault guard_set_from_first_tap makes STROBE fire at EVAL, so no search after the release is
+    right; tools/wake_post.py then exited with no figure ("the macro never woke"), which signoff counts as
+    a run that could not be measured, not as a failing row, and the fault was not caught. Cause: the post
+    treated a measured outcome (no correct trailing run of searches inside the bench) as an unreadable
+    input. Fix: such a run prints wake_ns as the time from the release to the run's end, a lower bound of
+    its wake, with wake_woke = 0; the run lasts 212.5 ns after the release, longer than the row's 150 ns,
+    so the bound can only fail the row, and the post still exits with no figure if a run that never woke
+    ends within 150 ns of its release (tests/test_wake_post.py: the bound, the choice of the run that
+    never woke in both orders, the short run).
+37. **Energy, attempt 3, and where the figure stands** (5.20 pJ at tt with the sense path extracted, against
+    4 pJ). Where it goes: the pattern's 32 search cycles of the search_pattern run at tt (run
+    build/signoff/spec1 of 2026-12-23, extracted sense path, VREF 0.2 V), each cycle's energy fitted
+    against the number of words that survive segment 1 (`tools/pattern.py --show`), read 3.70 pJ fixed
+    plus 0.186 pJ for each survivor; the pattern averages 8.06 survivors (its single mismatches in
+    segment 2 need words that share segment 1), so 1.50 pJ of the 5.20 are survivors' and 3.70 the
+    search's own. A survivor pays for its first-segment output (MLSO) rising, the charge shared into ML2,
+    and the second-segment latch firing and resetting (its tail, pair, latch and capture nodes, ~30 fF
+    switched on the schematic, more once drawn). Attempt 3 cut the largest gate on a survivor's
+    switching nodes: mlsa1's high keeper (L = 2, W = 0.42: ~7 fF of gate on MLSO, and on the dummy's
+    STOP) split into a short device whose gate is MLSO and a long always-on device (L = 1.85, gate at
+    VSS) between it and VDD, which keeps the keeper as weak and moves its gate area off MLSO. On the
+    compare-only core at tt with every leaf a schematic (benches/model/search.sp through a copy of the
+    configuration with a bench entry; runs build/e3/run_base and run_split of 2026-12-23), the four
+    search cycles read 3.345, 6.290, 4.766, 4.061 pJ before and 3.245, 6.049, 4.499, 4.010 pJ after:
+    -0.16 pJ a search on average (-3.6 %), STOP 37 ps sooner, the searches' delays 0 to 45 ps shorter.
+    From the survivor fit, that is ~-0.2 pJ on the pattern, which would leave ~5.0 pJ. It is not in
+    this landing: mlsa1 and dummy_sense are drawn cells, and the change means both redrawn (the long
+    device's gate to VSS across the keeper's row), extracted, and the 300-sample record run again, for
+    a row that stays missed. What the row would need is ~1.2 pJ less a search: the whole of the
+    survivors' share, or a third of the search's own 3.70 pJ (the race of 17 charge sources, 32 key and
+    mask latches clocked every search, ~0.35 pJ of it KG and KGB, the searchlines of the keys that
+    change, the control nets to 17 sense paths, the bias); a second-segment sense with a fraction of
+    mlsa2's switched capacitance would be a new sense path, not a cut of this one. The row stays
+    pending with its figure.
+38. **The second-segment latch's offset toward match, mended by a weaker VREF side** (design notes, 34 and
+    35). The model bench's mlsa2 block bench at ff_hot (VREF 0.2 V; run build/signoff/spec1 of 2026-12-23)
+    read MATCH high with ML2 held 50 mV below VREF: its measure of that decision found no fall and the
+    model_delay row had no value at ff_hot. A bench of its own, benches/mlsa2_trip.sp (nine latches firing
+    on one VREF, ML2 held through 20 kOhm at VREF - 60 ... + 20 mV), reads where the latch trips, to the
+    ladder's 10 mV: with both input devices at L = 0.5 it trips 35, 25, 45, 25 and 35 mV below VREF at
+    tt, ss_cold, ff_hot, sf_cold and fs_hot (runs build/signoff/trip_old of 2026-12-23, the extracted
+    latch). Causes: the tail's rise at STROBE kicks the ML2 gate, a node of ~15 fF, up through the pair's
+    gate capacitance while VREF's gate sits on 1.5 pF, and the drawn latch's two sides do not load alike.
+    Fix: MPB (the VREF side) at L = 0.52 against MPA's 0.5, a few per cent weaker (schematic and layout;
+    the pair's centroids still coincide). It then trips 15, 15, 15, 15 and 5 mV below VREF (runs
+    build/signoff/trip_lb); the model bench decides at 50 mV below VREF at ff_hot and tt again (model_delay
+    1.02 and 1.34 %, run build/signoff/model_lb); search_delay at 1.62 V reads 7.26 ns at ss_cold and
+    6.43 at sf_cold (from 7.20 and 6.37; run build/signoff/sd_lb). The skew was chosen from nominal runs
+    with the ladder's resolution; the pair's own mismatch (3 sigma ~30 mV) stays on top of it and is what
+    the margin samples and the 300-sample record judge.

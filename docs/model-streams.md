@@ -10,11 +10,11 @@ Each stream: 10000 searches over ten tables, fixed seeds, KEY 0.5 ns before CLK,
 
 | corner | stream | searches | energy mean (pJ) | sd (pJ) | 1 % to 99 % (pJ) | max (pJ) | words cut in segment 1 | delay mean (ns) | delay max (ns) | model MATCH errors |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot | prefix | 10000 | 8.222 | 0.168 | 7.796 to 8.640 | 8.745 | 0.0 % | 3.605 | 3.605 | 0 |
-| ff_hot | random | 10000 | 4.738 | 0.261 | 4.216 to 5.408 | 5.895 | 97.5 % | 3.605 | 3.605 | 0 |
-| ss_cold | prefix | 10000 | 4.897 | 0.105 | 4.632 to 5.158 | 5.223 | 0.0 % | 6.528 | 6.528 | 0 |
-| ss_cold | random | 10000 | 2.987 | 0.157 | 2.668 to 3.394 | 3.664 | 97.5 % | 6.528 | 6.528 | 0 |
-| tt | prefix | 10000 | 6.210 | 0.133 | 5.872 to 6.542 | 6.626 | 0.0 % | 4.524 | 4.524 | 0 |
-| tt | random | 10000 | 3.572 | 0.205 | 3.160 to 4.099 | 4.470 | 97.5 % | 4.524 | 4.524 | 0 |
+| ff_hot | prefix | 10000 | 8.133 | 0.168 | 7.708 to 8.551 | 8.656 | 0.0 % | 3.693 | 3.693 | 0 |
+| ff_hot | random | 10000 | 4.735 | 0.259 | 4.214 to 5.401 | 5.877 | 97.5 % | 3.693 | 3.693 | 0 |
+| ss_cold | prefix | 10000 | 4.873 | 0.105 | 4.608 to 5.134 | 5.200 | 0.0 % | 7.037 | 7.037 | 0 |
+| ss_cold | random | 10000 | 2.983 | 0.157 | 2.664 to 3.389 | 3.657 | 97.5 % | 7.037 | 7.037 | 0 |
+| tt | prefix | 10000 | 6.147 | 0.134 | 5.809 to 6.479 | 6.562 | 0.0 % | 4.675 | 4.676 | 0 |
+| tt | random | 10000 | 3.571 | 0.203 | 3.160 to 4.095 | 4.458 | 97.5 % | 4.676 | 4.676 | 0 |
 
 ![energy per search against the words surviving segment 1](model_energy.png)
