@@ -38,6 +38,8 @@ def first_rise(t, v, level, a, b, path):
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
+VREF_V = 0.2  # the reference every bench applies (0.2 V through 2 kOhm), drawn as a line
+
 def strobe_times(cols, path):
     """The strobe's rise in each of the margin bench's two searches."""
     t = cols["time"]
@@ -62,7 +64,7 @@ def plot_waves(ss_dir, ff_dir, out):
                 v = column(cols, *WAVE_NETS[net], path=path)
                 ax.plot((t[w] - t0) * 1e9, v[w], style, color=colour, lw=1,
                         label=f"{net}, {name}")
-        ax.axhline(0.1, color="k", lw=0.6, ls=":")
+        ax.axhline(VREF_V, color="k", lw=0.6, ls=":", label="VREF")
         ax.axvline(0.0, color="k", lw=0.6)
         ax.set_title(f"{label}: word 0 around the strobe", fontsize=9)
         ax.set_xlabel("time from the strobe (ns)")

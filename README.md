@@ -38,48 +38,38 @@ Limits are the specification's ("tenon-match: specification", binding rows), loc
 (mlsa1, mlsa2, dummy_sense) extracted from its drawn layout and every other leaf a
 schematic with estimated wire loads; **schematic** means all leaves as schematics.
 
-**Which design these figures describe.** The core rows come from the CI run of 2026-12-23 on a clean clone
-of commit a727e84 (54 minutes), with VREF at 0.1 V. Since then VREF is 0.2 V (design notes, 35: at 0.1 V
-the 300-sample margin record and, after the leaves were redrawn, one locked sample at ff_hot latched a
-mismatch as a match), so those figures are of the design before that mend; a clean-clone CI run of the
-current design (commit 483660e) was started on 2026-12-23 at 18:30, and its figures replace these once it
-has ended. The sequencer, model and flow rows come from their own runs of 2026-12-23 (named in the row),
-made with VREF at 0.1 V. Source: extracted sense path (mlsa1, mlsa2, dummy_sense), every other leaf a
-schematic, unless the row says otherwise.
+**Which design these figures describe.** Every row comes from the CI run of 2026-12-23 on a clean clone of
+commit 129024b with an empty HOME (`.ci/run`, `make check`; VREF 0.2 V, the second-segment latch's pair of
+design notes 38): `SIGNOFF PASS sense_path` and `SIGNOFF OPEN tenon_match` (energy the one open row).
+Source: extracted sense path (mlsa1, mlsa2, dummy_sense), every other leaf a schematic, unless the row
+says otherwise.
 
 | row (specification) | limit | figure | corners | state |
 |---|---|---|---|---|
 | 1 function_typical: write then the 32-search pattern, whole macro | 0 wrong bits | 0 | tt | met |
 | 1 function: the same pattern at every corner | 0 wrong bits | 0 at tt, ss_cold, ff_hot, sf_cold, fs_hot | all five | met |
-| 2 search_delay, searchline edge to outputs valid, 1.62 V, IBIAS 3.2 uA (low end) | <= 8 ns | tt 5.37, ss_cold 6.67, ff_hot 4.50, sf_cold 5.83, fs_hot 5.51 | all five | met |
-| 3 energy a search, the pattern at 40 MHz, whole macro | <= 4 pJ | 5.22 (4.31 with every leaf a schematic, run sp6_tt) | tt | **missed** (pending, two recorded attempts) |
-| stretch: energy | <= 2 pJ | 5.22 | tt | missed (gates nothing) |
-| 4 standby current, PD, bias gated off, 1.98 V, 85 C | <= 10 uA | 7.34 in the CI run, without the sequencer; 7.84 with the sequencer's routed gates on the kit's cells and CLK from a kit inverter (run seq/run_standby, `signoff sim ... standby --corner ff_hot`) | ff_hot | met |
+| 2 search_delay, searchline edge to outputs valid, 1.62 V, IBIAS 3.2 uA (low end) | <= 8 ns | tt 5.71, ss_cold 7.26, ff_hot 4.68, sf_cold 6.43, fs_hot 5.74 | all five | met |
+| 3 energy a search, the pattern at 40 MHz, whole macro | <= 4 pJ | 5.20 (4.31 with every leaf a schematic, run sp6_tt) | tt | **missed** (pending; three recorded attempts, design notes 28, 29, 37) |
+| stretch: energy | <= 2 pJ | 5.20 | tt | missed (gates nothing) |
+| 4 standby current, PD, bias gated off, 1.98 V, 85 C, with the sequencer's routed gates and CLK from a kit inverter | <= 10 uA | 8.31 | ff_hot | met |
 | 4 standby_retention | 0 wrong bits | 0 | ff_hot | met |
-| 5 wake, release to first correct search, worse of IBIAS 3.2 and 4.8 uA | <= 150 ns | tt 15.9, ss_cold 17.3, ff_hot 15.2, sf_cold 16.6, fs_hot 15.9 | all five | met |
-| 6 margin at the strobe, 30 mismatch samples | >= 60 mV | ss_cold 533 to 689, ff_hot 482 to 635 | ss_cold, ff_hot | met |
+| 5 wake, release to first correct search, worse of IBIAS 3.2 and 4.8 uA | <= 150 ns | tt 15.98, ss_cold 17.54, ff_hot 15.27, sf_cold 16.84, fs_hot 16.00 | all five | met |
+| 6 margin at the strobe, 30 mismatch samples | >= 60 mV | ss_cold 544 to 675, ff_hot 492 to 647 | ss_cold, ff_hot | met |
 | margin_decisions (the project's own row) | 0 wrong bits | 0 in every sample | ss_cold, ff_hot | met |
-| sense_margin (signoff/sense_path.toml: DRC, LVS, extraction pass) | >= 60 mV | at VREF 0.2 V, CI run on 483660e: ss_cold 537 to 675, ff_hot 494 to 647; sense_decisions 0 in every sample; `SIGNOFF PASS sense_path` | ss_cold, ff_hot | met |
-| stability: the bias servo's phase margin | >= 45 deg | tt 68.8, ss_cold 71.5, ff_hot 66.7, sf_cold 72.7, fs_hot 63.0 | all five | met |
-| 7 model_delay against transistors (model against the compare-only core, same search) | <= 15 % | tt 1.13, ss_cold 2.07, ff_hot 1.25, sf_cold 1.35, fs_hot 1.50 (energy within 2.4, 1.6, 5.1, 2.0, 5.0 %) | all five | met (runs model/run_* of `signoff sim ... model`) |
-| logic_bench: self-checking sequencer bench around the model | 0 failed checks | 0 (244 searches, 113 writes, 154 early requests checked) | no corner (Icarus) | met (`make seq-sim`) |
+| sense_margin (signoff/sense_path.toml: DRC, LVS, extraction pass) | >= 60 mV | ss_cold 544 to 675, ff_hot 492 to 647; sense_decisions 0 in every sample | ss_cold, ff_hot | met |
+| stability: the bias servo's phase margin | >= 45 deg | tt 68.8, ss_cold 71.5, ff_hot 66.7, sf_cold 72.7, fs_hot 63.0 | all five | met (schematic: bias_mirror is not drawn) |
+| 7 model_delay against transistors (model against the compare-only core, same search) | <= 15 % | tt 1.34, ss_cold 3.11, ff_hot 1.02, sf_cold 1.98, fs_hot 1.91 (energy within 2.4, 2.7, 4.0, 1.6, 4.0 %) | all five | met |
+| logic_bench: self-checking sequencer bench around the model | 0 failed checks | 0 (244 searches, 113 writes, 154 early requests checked) | no corner (Icarus) | met |
 | logic_reset: X or Z outputs after reset | 0 | 0 | no corner | met |
-| flow_setup, flow_hold: the routed sequencer, slow and fast corners, 5 % derate | >= 0 ns | setup +4.87, hold +0.26 | slow, fast | met (`make seq-flow`) |
+| flow_setup, flow_hold: the routed sequencer, slow and fast corners, 5 % derate | >= 0 ns | setup +4.87, hold +0.26 | slow, fast | met |
 | flow_route: detailed-route violations | 0 | 0 | | met |
 
-Partial figures of the clean-clone CI run of 483660e (VREF 0.2 V), read from its run folders at 19:19 while
-it was still running (model, logic, flow and faults not yet judged then): function 0 wrong bits at
-every corner; margin_decisions 0 in the 55 of 60 margin samples done by then; energy 5.20 pJ at tt; search_delay tt 5.69, ss_cold
-7.20, ff_hot 4.66, sf_cold 6.37, fs_hot 5.72 ns (a higher VREF leaves a match less overdrive: +0.5 ns at
-ss_cold, still under 8); wake tt 15.96, ss_cold 17.54, ff_hot 15.27, sf_cold 16.87, fs_hot 16.00 ns;
-standby with the sequencer 8.82 uA at ff_hot, retention 0.
-
-Planted faults: `guard_set_from_first_tap` (strobe guard from the first tap; caught by the margin row in
-the CI run of a727e84, now aimed at the wake row, which fails on it: run gf_wk), `mlsa2_pair_strip_not_mirrored`
-(a strip of mlsa2's pair drawn unmirrored; LVS fails in that CI run), `guard_stage_long_pullup` (a guard
-pull-up drawn at L = 5: search_delay 10.5 ns at ss_cold, and the model's fitted STOP-to-STROBE time moves
-from 1.6 to 5.7 ns) and `wake_count_one_short` (READY at the release: the logic bench reads 295 failures);
-the last two were run on patched copies, not yet by `signoff run`.
+Planted faults, each caught by `signoff run` in that CI run: `guard_set_from_first_tap` (strobe_gen's guard
+set from the delay line's first tap: no search after the release is right, and the wake row fails with
+its lower bound; design notes 36), `guard_stage_long_pullup` (a guard pull-up drawn at L = 5: search_delay
+fails at ss_cold, and the model's fitted STOP-to-STROBE time moves), `wake_count_one_short` (READY at the
+release: the logic bench fails) and, in `signoff/sense_path.toml`, `mlsa2_pair_strip_not_mirrored` (a
+strip of mlsa2's pair drawn unmirrored: LVS fails).
 
 Every unmet row and every part not built yet is in `signoff/pending`, with its figure
 and reason.
@@ -164,13 +154,16 @@ ranges allow beyond the locked five, docs/crossings.md).
 
 ## CI time
 
-`.ci/run` took 54 minutes on this 8-core machine (CI run of 2026-12-23 on a clean clone of a727e84, with an
-empty HOME): set-up, netlists, layouts and pytest ~2 minutes; `signoff/sense_path.toml` 9 minutes (DRC, LVS,
-extraction, 60 margin samples on the extracted cells, its layout fault); `signoff/tenon_match.toml` 45
-minutes (the spec rows 37 at `-j 4`, the planted fault 8). That is over the 30-minute aim. The whole-core
-search pattern at five corners is the long pole: 17 to 20 minutes a run, ~5 GB each, so no more than four
-run at once. Of a whole-core run, loading, expansion and parsing take 2 to 4 % and the transient 97 %
-(design notes, 22); KLU made it 2.26x faster and gear costs ~1.5x of that. On 2 cores the same run would
-take about 2 to 2.5 times as long (the five whole-core runs in three waves instead of two, the 120 margin
-samples on two cores instead of four): about 110 to 130 minutes, which is not well under 120. The
-compare-only core (delay, wake, margin) is what keeps the rest short.
+`.ci/run` took 69 minutes on this 8-core, 24 GB machine (the CI run of 2026-12-23 on a clean clone of
+129024b, empty HOME; the 300-sample record and the plots ran beside it for part of that time):
+`signoff/sense_path.toml` ~11 minutes (its 60 margin samples 614 s), `signoff/tenon_match.toml` ~57
+minutes (the spec rows 2709 s at `-j 4`, the three planted faults 754 s), set-up, netlists, layouts and
+pytest ~2 minutes. That is over the 30-minute aim. Summed over the run folders, the simulations take ~212
+core-minutes plus the faults' ~20: the five whole-core search patterns ~89 (17 to 20 minutes each, ~5 GB
+each, so no more than four at once), the margin bench 37 in tenon_match and 40 again in sense_path (the
+same 60 runs of the compare-only core, ~2.2 GB each), the model 19, wake 13, standby 8. On 2 cores that
+is ~120 minutes, **not** well under 120. Named cuts, not yet made: a sense_path bench of one word's sense
+path raced against the dummy (the row's own definition) in place of the whole compare-only core (~35
+core-minutes), and a smaller compare-only core for the margin row. Of a whole-core run, loading, expansion
+and parsing take 2 to 4 % and the transient 97 % (design notes, 22); KLU made it 2.26x faster and gear
+costs ~1.5x of that.

@@ -41,13 +41,13 @@ form the first segment, 9..0 the second.
 
 | parameter | value | how it was characterised |
 |---|---|---|
-| KEY, KMASK set-up to the CLK rise | 0.5 ns specified; 0.1 ns passes at every corner at 1.62 V, 0 ns fails at ss_cold | `make setup-sweep` (run of 2026-12-23, extracted sense path): the search_delay bench with the key presented 0.3, 0.2, 0.1, 0 and -0.1 ns before each CLK rise (50 % to 50 %, 100 ps edges through 200 ohm) at the five corners; word 0's MATCH and VALID checked in three searches. -0.1 ns fails at every corner |
+| KEY, KMASK set-up to the CLK rise | 0.5 ns specified; 0.1 ns passes at every corner at 1.62 V, 0 ns fails at ss_cold | `make setup-sweep` (run build/setup/run of 2026-12-23, extracted sense path, VREF 0.1 V and the pair before design notes 38; not run again since): the search_delay bench with the key presented 0.3, 0.2, 0.1, 0 and -0.1 ns before each CLK rise (50 % to 50 %, 100 ps edges through 200 ohm) at the five corners; word 0's MATCH and VALID checked in three searches. -0.1 ns fails at every corner |
 | SEARCH, WE, WADDR, WD, WX set-up | 0.2 ns after the previous rise, 24.8 ns before this one, as presented | every bench presents them so; not swept |
 | hold of every input after the CLK rise | 0.2 ns, as presented | every bench changes its inputs 0.2 ns after the rise and passes at every corner; not swept |
 | search delay, searchline edge to MATCH and VALID | see the README's table | at 1.62 V, every corner, IBIAS 3.2 uA |
 
-The set-up sweep's delays (ns, 1.62 V; the delay row's figure is measured from the moving searchline, so a
-later key shortens it):
+The set-up sweep's delays (ns, 1.62 V, VREF 0.1 V: at 0.2 V a match has less overdrive and the row reads ~0.5 ns
+more at ss_cold; the delay row's figure is measured from the moving searchline, so a later key shortens it):
 
 | set-up | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -118,7 +118,7 @@ judged on transistors, where the pattern's cycles fit 3.70 pJ + 0.186 pJ a survi
 
 ![energy per search against the words surviving segment 1 (model)](model_energy.png)
 
-## Waveforms (margin and wake benches, nominal sample, extracted sense path; `make plots` of 2026-12-23, made with VREF at 0.1 V, before design notes 35)
+## Waveforms (margin and wake benches, nominal sample, extracted sense path; `make plots`, run build/signoff/plots of 2026-12-23, VREF 0.2 V, the pair of design notes 38)
 
 ![ML1 and ML2 of word 0 around the strobe, full match and single second-segment mismatch](ml_waves.png)
 

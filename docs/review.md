@@ -15,7 +15,7 @@ the README's table, with the run that made them.
 | R2 dummy lead against mismatch | dummy_sense: a linear MIM lead (1.2 x 1.2 um; with its drawn wire ~45 % of a word's ML1, design notes 27) on the dummy ML1; the `margin` and `sense_margin` rows' 30 samples at ss_cold and ff_hot hold the dummy in every draw, and `margin_decisions` checks every word's latched decision; `make lead-300` runs 300 samples at both corners (docs/lead-300.md) | built |
 | R3 write inputs not held | in_latch on WE, WADDR, SEARCH (closed one gate after CLK); data latches in bl_driver on WDG = NOR3(CLK, WCLK, no write), one gate from CLK; key latches on KG and KGB; the pattern changes every input 0.2 ns after the CLK rise (`search_pattern`, `function` at every corner) | built; shown by `function` |
 | R4 EVAL while old-key stacks conduct | the key latches move the searchlines in the low phase, while the match lines are held in reset; EVAL waits for sl_replica, a line that falls at every search's CLK rise through a like driver, with a cell stack on its far end; the pattern has a complementary key pair back to back | built |
-| R5 tail switching kicks VREF | a 1.5 pF MIM on VREF inside bias_mirror; `margin` searches with every word surviving segment 1, so all 17 amplifiers fire on VREF together, and also checks the latched MATCH of every word (`margin_decisions`) | built |
+| R5 tail switching kicks VREF | a 1.5 pF MIM on VREF inside bias_mirror; `margin` searches with every word surviving segment 1, so all 17 amplifiers fire on VREF together, and also checks the latched MATCH of every word (`margin_decisions`); the same kick on the floating ML2 side gave the latch an offset toward match (trip 25 to 45 mV below VREF), cancelled by drawing the pair's VREF side at L = 0.52 (trip 5 to 15 mV below; `benches/mlsa2_trip.sp`, design notes 38) | built |
 | R6 power-down cuts a write; early requests | PD changes only at a CLK fall (the benches drive it so); `standby` enters power-down at the fall of the last write and checks retention after wake; READY gating of WE and SEARCH is in the sequencer | sequencer not built yet |
 | R7 wake 100 to 160 ns | bias_mirror's release kick; the `wake` row at every corner | built; figure in the README table |
 | R8 the clock runs in standby | clk_gate stops CLK into the core under PD; `standby` keeps CLK running at 40 MHz | built |
