@@ -64,6 +64,10 @@ says otherwise.
 | flow_setup, flow_hold: the routed sequencer, slow and fast corners, 5 % derate | >= 0 ns | setup +4.87, hold +0.26 | slow, fast | met |
 | flow_route: detailed-route violations | 0 | 0 | | met |
 
+The 300-sample record (`make lead-300`, outside CI; runs build/signoff/lead300/ss_cold and ff_hot of
+2026-12-23, extracted sense path): every sample right at both corners, margin 506 to 693 mV at ss_cold and
+492 to 721 mV at ff_hot, 0 wrong latched bits (docs/lead-300.md, design notes 39).
+
 Planted faults, each caught by `signoff run` in that CI run: `guard_set_from_first_tap` (strobe_gen's guard
 set from the delay line's first tap: no search after the release is right, and the wake row fails with
 its lower bound; design notes 36), `guard_stage_long_pullup` (a guard pull-up drawn at L = 5: search_delay

@@ -126,10 +126,10 @@ judged on transistors, where the pattern's cycles fit 3.70 pJ + 0.186 pJ a survi
 
 ## Margin against 300 mismatch samples (`make lead-300`, docs/lead-300.md)
 
-The margin bench at 300 samples at ss_cold and ff_hot (2026-12-23, extracted sense path), the dummy's lead
-and every word's decision under mismatch (design review R2). ss_cold: every sample right, margin 523 mV at
-worst. **ff_hot: 10 of 300 samples latch one word's single mismatch as a match** (every error toward
-match; design notes, 34), with VREF at 0.1 V. VREF is now 0.2 V (design notes, 35): the locked rows' 30
-samples pass at both corners; the 300-sample record is to be run again on it (signoff/pending, margin-300).
+The margin bench at 300 samples at ss_cold and ff_hot (runs build/signoff/lead300/ss_cold and ff_hot of
+2026-12-23, extracted sense path, VREF 0.2 V, the pair of design notes 38), the dummy's lead and every
+word's decision under mismatch (design review R2): every sample right at both corners, margin 506 to
+693 mV at ss_cold and 492 to 721 mV at ff_hot, 0 wrong latched bits. The first record (VREF 0.1 V, both
+pair devices at L 0.5) had 10 of 300 samples at ff_hot latch a mismatch as a match (design notes, 34).
 
 ![margin at the strobe, 300 samples each at ss_cold and ff_hot](margin_hist.png)

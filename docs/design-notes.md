@@ -299,3 +299,7 @@ otherwise; each row's figures of record are the CI run's (README).
     6.43 at sf_cold (from 7.20 and 6.37; run build/signoff/sd_lb). The skew was chosen from nominal runs
     with the ladder's resolution; the pair's own mismatch (3 sigma ~30 mV) stays on top of it and is what
     the margin samples and the 300-sample record judge.
+39. **The 300-sample record passes** (mends 34). `make lead-300` on the design of entries 35 and 38 (VREF
+    0.2 V, MPB at L = 0.52; runs build/signoff/lead300/ss_cold and ff_hot of 2026-12-23, extracted sense
+    path): 300 of 300 samples right at both corners, margin 506 to 693 mV at ss_cold and 492 to 721 mV at
+    ff_hot, 0 wrong latched bits (docs/lead-300.md), where the first record had 10 of 300 wrong at ff_hot.
