@@ -11,7 +11,9 @@ NET := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCH))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
-JOBS ?= 4
+# parallel simulations: one a core, no more than the memory holds (~5.5 GB a whole-core run), at most 4
+JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print int($$2 / 5500000)}' /proc/meminfo); \
+          j=$$(( n < m ? n : m )); j=$$(( j < 4 ? j : 4 )); echo $$(( j < 1 ? 1 : j )))
 
 .PHONY: all netlists generated test check demo clean
 all: netlists layout
@@ -54,7 +56,7 @@ generated:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# -j 4: a whole-core ngspice run holds ~5 GB (the kit's models are copied per device)
+# -j $(JOBS): a whole-core ngspice run holds ~5 GB (the kit's models are copied per device)
 check: all generated test
 	@for c in $(CONFIGS); do signoff run $$c -j $(JOBS) || exit 1; done
 	@echo "--- signoff/pending"; cat signoff/pending

@@ -1,6 +1,6 @@
 * margin: second-segment amplifier input at the strobe, full match minus single second-segment mismatch,
 * in the same sample (one mismatch draw per run), compare-only core. Every word survives segment 1 for both
-* keys, so all 17 amplifiers switch on VREF together (design review R5). Cycle 1: word 0 full match; cycle 2:
+* keys, so all 17 amplifiers switch on VREF together (design review R5). Cycle 0: word 0 full match; cycle 1:
 * word 0 single mismatch at bit 0. The latched MATCH0 must read 1 then 0 (and VALID 1), else delta_mv is
 * printed as 0 (a failing figure); errors counts every wrong MATCH bit of both searches.
 .include $ROOT/spice/tcam_word_cmp.spice
@@ -78,19 +78,19 @@ xlpvalid lovalid valid vload vload sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 nf=1
 clvalid valid 0 10f
 
 * ---- measure
-.tran 0.5n 95n
+.tran 0.5n 70n
 .save v(vdd) v(valid) v(xcore.strobe) v(xcore.xarr.xw0.ml1) v(xcore.xarr.xdw.dml1) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xcore.xarr.xw0.ml2)
 .control
 set num_threads=1
 run
 let vv = v(vdd)[0]
 let half = 0.5 * vv
-meas tran v2m find v(xcore.xarr.xw0.ml2) when v(xcore.strobe)=$&half rise=1 from=45n to=70n
-meas tran v2s find v(xcore.xarr.xw0.ml2) when v(xcore.strobe)=$&half rise=1 from=70n to=95n
-meas tran m1 find v(match0) at=69.7n
-meas tran m2 find v(match0) at=94.7n
-meas tran q1 find v(valid) at=69.7n
-meas tran q2 find v(valid) at=94.7n
+meas tran v2m find v(xcore.xarr.xw0.ml2) when v(xcore.strobe)=$&half rise=1 from=20n to=45n
+meas tran v2s find v(xcore.xarr.xw0.ml2) when v(xcore.strobe)=$&half rise=1 from=45n to=70n
+meas tran m1 find v(match0) at=44.7n
+meas tran m2 find v(match0) at=69.7n
+meas tran q1 find v(valid) at=44.7n
+meas tran q2 find v(valid) at=69.7n
 let delta_mv = (v2m - v2s) * 1000
 if (m1 < 0.7*vv) | (m2 > 0.3*vv) | (q1 < 0.7*vv) | (q2 < 0.7*vv)
   echo "margin: a latched decision of word 0 is wrong, so delta_mv is printed as 0"

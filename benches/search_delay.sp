@@ -3,6 +3,8 @@
 * so the searchline edge measured from is the latest the datasheet allows. Cycles (tools/benchstim.py):
 * 2: cut in segment 1 -> word 0 full match (every line moves); 3: -> word 0 single mismatch at bit 0 (only
 * line 0 moves); 4: -> cut again. delay = VALID or MATCH0 (whichever is later) minus the first moving line.
+* A delay counts only on right outputs: where word 0's MATCH or VALID is wrong at the end of a measured
+* cycle, the outputs were not valid within that 25 ns cycle, and delay_ns is printed as 25 (a lower bound).
 .include $ROOT/spice/tcam_word_cmp.spice
 .include $ROOT/spice/tcam_dummy_word.spice
 .include $ROOT/spice/tcam_array_cmp.spice
@@ -84,21 +86,36 @@ clvalid valid 0 10f
 set num_threads=1
 run
 let half = 0.5 * v(vdd)[0]
-meas tran sl2 when v(xcore.sl15)=$&half cross=1 from=65n to=72n
-meas tran va2 when v(valid)=$&half rise=1 from=70n to=95n
-meas tran m2 when v(match0)=$&half rise=1 from=70n to=95n
-meas tran sl3 when v(xcore.sl0)=$&half cross=1 from=90n to=97n
-meas tran va3 when v(valid)=$&half rise=1 from=95n to=120n
-meas tran m3 when v(match0)=$&half fall=1 from=95n to=120n
-meas tran sl4 when v(xcore.sl15)=$&half cross=1 from=115n to=122n
-meas tran va4 when v(valid)=$&half rise=1 from=120n to=145n
+let hi = 0.7 * v(vdd)[0]
+let lo = 0.3 * v(vdd)[0]
+* the decisions at each measured cycle's end: 2 word 0 matches, 3 and 4 it does not; VALID high in all three
+meas tran q2 find v(valid) at=94.7n
+meas tran x2 find v(match0) at=94.7n
+meas tran q3 find v(valid) at=119.7n
+meas tran x3 find v(match0) at=119.7n
+meas tran q4 find v(valid) at=144.7n
+meas tran x4 find v(match0) at=144.7n
+if (q2 < hi) | (x2 < hi) | (q3 < hi) | (x3 > lo) | (q4 < hi) | (x4 > lo)
+  echo "search_delay: word 0's MATCH or VALID is wrong at a measured cycle's end, so delay_ns is printed as 25"
+  let delay_ns = 25
+  print delay_ns
+else
+  meas tran sl2 when v(xcore.sl15)=$&half cross=1 from=65n to=72n
+  meas tran va2 when v(valid)=$&half rise=1 from=70n to=95n
+  meas tran m2 when v(match0)=$&half rise=1 from=70n to=95n
+  meas tran sl3 when v(xcore.sl0)=$&half cross=1 from=90n to=97n
+  meas tran va3 when v(valid)=$&half rise=1 from=95n to=120n
+  meas tran m3 when v(match0)=$&half fall=1 from=95n to=120n
+  meas tran sl4 when v(xcore.sl15)=$&half cross=1 from=115n to=122n
+  meas tran va4 when v(valid)=$&half rise=1 from=120n to=145n
 * the later of two times is (a + b + |a - b|) / 2
-let d2 = (va2 + m2 + abs(va2 - m2)) / 2 - sl2
-let d3 = (va3 + m3 + abs(va3 - m3)) / 2 - sl3
-let d4 = va4 - sl4
-let d23 = (d2 + d3 + abs(d2 - d3)) / 2
-let delay_ns = (d23 + d4 + abs(d23 - d4)) / 2 * 1e9
-let clk_to_valid_ns = (va2 - 70n) * 1e9
-print delay_ns clk_to_valid_ns
+  let d2 = (va2 + m2 + abs(va2 - m2)) / 2 - sl2
+  let d3 = (va3 + m3 + abs(va3 - m3)) / 2 - sl3
+  let d4 = va4 - sl4
+  let d23 = (d2 + d3 + abs(d2 - d3)) / 2
+  let delay_ns = (d23 + d4 + abs(d23 - d4)) / 2 * 1e9
+  let clk_to_valid_ns = (va2 - 70n) * 1e9
+  print delay_ns clk_to_valid_ns
+end
 .endc
 .end

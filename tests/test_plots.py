@@ -16,7 +16,7 @@ NETS = "time v(vdd) v(xcore.strobe)"
 
 def margin_case(name, t_rises, falling=False):
     """A margin.dat whose STROBE rises (or falls) linearly over 0.2 ns starting at each time."""
-    t = np.arange(0, 95e-9, 0.1e-9)
+    t = np.arange(0, 70e-9, 0.1e-9)
     st = np.zeros_like(t)
     for t0 in t_rises:
         st = np.maximum(st, np.clip((t - t0) / 0.2e-9, 0, 1) * 1.8 * (t < t0 + 10e-9))
@@ -31,20 +31,20 @@ def margin_case(name, t_rises, falling=False):
 
 
 def test_strobe_times_known():
-    p = margin_case("two_strobes", [50e-9, 76e-9])
+    p = margin_case("two_strobes", [25e-9, 51e-9])
     t1, t2 = plots.strobe_times(read_wrdata(p), p)
-    assert t1 == pytest.approx(50.1e-9, abs=1e-12)
-    assert t2 == pytest.approx(76.1e-9, abs=1e-12)
+    assert t1 == pytest.approx(25.1e-9, abs=1e-12)
+    assert t2 == pytest.approx(51.1e-9, abs=1e-12)
 
 
 def test_a_falling_strobe_is_no_strobe():
-    p = margin_case("falling", [50e-9, 76e-9], falling=True)
+    p = margin_case("falling", [25e-9, 51e-9], falling=True)
     with pytest.raises(InputError):
         plots.strobe_times(read_wrdata(p), p)
 
 
 def test_a_missing_second_strobe_fails():
-    p = margin_case("one_strobe", [50e-9])
+    p = margin_case("one_strobe", [25e-9])
     with pytest.raises(InputError, match="no rising crossing"):
         plots.strobe_times(read_wrdata(p), p)
 

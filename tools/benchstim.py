@@ -106,8 +106,9 @@ BENCHES = {
     "search_delay": dict(table=CMP_TABLE, cyc=[IDLE, search(KN), search(K0), search(K1), search(KN)],
                          setup_ns=0.5, ibias_ua=IBIAS_LOW_UA,
                          note="KEY and KMASK change 0.5 ns before their CLK rise; IBIAS at the low end."),
-    # margin: the same sample searches K0 (word 0 full match) then K1 (word 0 single ML2 mismatch)
-    "margin": dict(table=CMP_TABLE, cyc=[IDLE, search(K0), search(K1)]),
+    # margin: the same sample searches K0 (word 0 full match) then K1 (word 0 single ML2 mismatch), from the
+    # first CLK rise (the run starts from the operating point with the key already on its latches)
+    "margin": dict(table=CMP_TABLE, cyc=[search(K0), search(K1)]),
     # wake: power-down with the bias gated off, release at the fall of cycle 3, then a search every cycle
     "wake": dict(table=CMP_TABLE, cyc=[IDLE, IDLE, IDLE, IDLE] + [search(K0), search(K1)] * 4,
                  pd=[1, 1, 1, 0] + [0] * 8),

@@ -156,6 +156,65 @@ def array_cmp():
     return L
 
 
+# The one-word view (the sense_path bench): word 0 and the dummy word as in the compare-only view, and in
+# place of words 1..15 the load that they put on the nets word 0 shares with them, as kit devices of the
+# same total gate area (one device a net and kind, its fingers the 15 words' gates; its channel at its rail,
+# so it loads a little more than working devices whose channels are in saturation). Per word: one compare
+# stack's top gate on each searchline (tcam_cmp_cell) and, from its sense path (mlsa1 and mlsa2 as
+# connected in tcam_word_cmp), these gates: (net, kind, finger W, L, fingers per word).
+OTHER_WORDS = W - 1
+SENSE_GATES = [
+    ("VBP", "p", 1.0, 0.5, 4),       # mlsa1 M1 (W = 4, nf = 4), the charge source
+    ("CHGB", "p", 1.0, 0.15, 1),     # mlsa1 MSW, the source's switch
+    ("RUN", "p", 0.42, 0.15, 1),     # mlsa1 MPRE
+    ("RUN", "n", 0.42, 0.15, 1),     # mlsa1 MKR
+    ("MLRST", "n", 0.42, 0.15, 2),   # mlsa1 MRST, mlsa2 MRST2
+    ("STROBE", "p", 0.42, 0.15, 2),  # mlsa2 MTPA, MQP2 (RSA = STROBE)
+    ("STROBE", "n", 0.42, 0.15, 2),  # mlsa2 MTNA, MQN2
+    ("VREF", "p", 2.0, 0.52, 1),     # mlsa2 MPB, the pair's VREF side
+]
+CMP_GATE = (0.42, 0.15)              # tcam_cmp_cell MS1 / MS2 on SLB / SL
+
+
+def lump(name, kind, gate, w_each, l, count):
+    """A kit device standing for `count` gates of W = w_each on net `gate`: fingers as the leaves draw them
+    (nf = count), source, drain and body on the device's rail, junction areas by the xschem symbols' rule."""
+    rail = "VDD" if kind == "p" else "VSS"
+    wt, nf = round(w_each * count, 3), count
+    ad = (nf + 1) // 2 * wt / nf * 0.29
+    as_ = (nf + 2) // 2 * wt / nf * 0.29
+    pd = 2 * ((nf + 1) // 2) * (wt / nf + 0.29)
+    ps = 2 * ((nf + 2) // 2) * (wt / nf + 0.29)
+    return (f"x{name} {rail} {gate} {rail} {rail} sky130_fd_pr__{kind}fet_01v8 L={l} W={wt:g} nf={nf} "
+            f"ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
+
+
+def array_one():
+    L = head("tcam_array (one-word view, the sense_path bench): the same ports as tcam_array; word 0 and the\n"
+             "* dummy word as in the compare-only view (word 0 holds " + CMP_TABLE[0] + "), and the other 15 words\n"
+             "* as the gate load they put on the searchlines and the sense column (tools/mkcore.py, SENSE_GATES).\n"
+             "* MATCH1..MATCH15 are left unconnected. No words' kicks on VBP or VREF: the macro's own margin bench\n"
+             "* has them (all 17 amplifiers firing on VREF).")
+    L += [f".subckt tcam_array {array_ports()}"]
+    ab = [digit_ab(CMP_TABLE[0][B - 1 - j]) for j in range(B - 1, -1, -1)]
+    L.append(f"xw0 VDD VSS {bits('SL')} {bits('SLB')} {' '.join(x[0] for x in ab)} {' '.join(x[1] for x in ab)} "
+             "VBP VREF RUN MLRST CHGB STROBE MATCH0 tcam_word_cmp")
+    L.append(f"xdw VDD VSS {bits('SL')} {bits('SLB')} VBP VREF CHGB RUN MLRST STROBE EVALB DML2 STOP STOPB DQ "
+             "tcam_dummy_word")
+    L.append(f"* words 1..15 on the searchlines: one compare stack's top gate each, a line")
+    for j in range(B - 1, -1, -1):
+        for sl in (f"SL{j}", f"SLB{j}"):
+            L.append(lump(f"ld{sl.lower()}", "n", sl, CMP_GATE[0], CMP_GATE[1], OTHER_WORDS))
+    L.append(f"* words 1..15 on the sense column: their sense paths' gates on the shared nets")
+    for net, kind, w, l, n in SENSE_GATES:
+        L.append(lump(f"ld{net.lower()}_{kind}{str(l).replace('.', 'p')}", kind, net, w, l, n * OTHER_WORDS))
+    for j in range(B):
+        L += [f"csl{j} SL{j} VSS {C_SL}f   $ searchline wire, estimated", f"cslb{j} SLB{j} VSS {C_SL}f"]
+    control_loads(L)
+    L += [".ends tcam_array", ""]
+    return L
+
+
 def core_ports():
     return ("VDD VSS CLK SEARCH WE " + bits("WADDR", range(3, -1, -1)) + " " + bits("WD") + " " + bits("WX") + " "
             + bits("KEY") + " " + bits("KMASK") + " " + bits("MATCH") + " VALID IBIAS VREF PD")
@@ -283,5 +342,6 @@ if __name__ == "__main__":
     write("tcam_dummy_word.spice", dummy_word())
     write("tcam_array.spice", array())
     write("tcam_array_cmp.spice", array_cmp())
+    write("tcam_array_one.spice", array_one())
     write("tcam_core.spice", core())
     write("tcam_core_cmp.spice", core(cmp=True))

@@ -20,7 +20,7 @@ from energy import InputError, column, read_wrdata  # noqa: E402
 import lead_summary  # noqa: E402
 
 # the margin bench's two searches: strobes inside these windows (benches/margin.sp)
-SEARCHES = (("full match", 45e-9, 70e-9), ("single mismatch, bit 0", 70e-9, 95e-9))
+SEARCHES = (("full match", 20e-9, 45e-9), ("single mismatch, bit 0", 45e-9, 70e-9))
 WAVE_NETS = {
     "ML1": ("v(xcore.xarr.xw0.ml1)",),
     "ML2": ("v(xcore.xarr.xw0.ml2)",),

@@ -6,8 +6,8 @@
                                             each CLK rise, and a copy of the configuration with one
                                             [[bench]] a set-up (key_s<ns>, '.' written 'p', '-' 'm')
 
-A run fails where word 0's MATCH or VALID did not move as the key asks in one of the bench's three
-searches (the deck's measures then find no crossing and signoff records no value). The bench checks
+A run fails where word 0's MATCH or VALID is wrong at the end of one of the bench's three searches
+(the deck then prints delay_ns as 25, its lower bound, which the row's 8 ns fails). The bench checks
 word 0 only: a set-up that passes here is a characterised pass for word 0's searches, not for every
 word. Run by `make setup-sweep`; signoff sim prints each run's figures or the measures that found nothing.
 """

@@ -41,20 +41,20 @@ form the first segment, 9..0 the second.
 
 | parameter | value | how it was characterised |
 |---|---|---|
-| KEY, KMASK set-up to the CLK rise | 0.5 ns specified; 0.1 ns passes at every corner at 1.62 V, 0 ns fails at ss_cold | `make setup-sweep` (run build/setup/run of 2026-12-23, extracted sense path, VREF 0.1 V and the pair before design notes 38; not run again since): the search_delay bench with the key presented 0.3, 0.2, 0.1, 0 and -0.1 ns before each CLK rise (50 % to 50 %, 100 ps edges through 200 ohm) at the five corners; word 0's MATCH and VALID checked in three searches. -0.1 ns fails at every corner |
+| KEY, KMASK set-up to the CLK rise | 0.5 ns specified; 0.1 ns passes at every corner at 1.62 V, 0 ns fails at ss_cold | `make setup-sweep` (run build/setup/run of 2026-12-24, extracted sense path, VREF 0.2 V, the pair of design notes 38): the search_delay bench with the key presented 0.3, 0.2, 0.1, 0 and -0.1 ns before each CLK rise (50 % to 50 %, 100 ps edges through 200 ohm) at the five corners; word 0's MATCH and VALID checked at the end of three searches (a wrong one prints the bench's 25 ns lower bound, "fails" below). -0.1 ns fails at every corner |
 | SEARCH, WE, WADDR, WD, WX set-up | 0.2 ns after the previous rise, 24.8 ns before this one, as presented | every bench presents them so; not swept |
 | hold of every input after the CLK rise | 0.2 ns, as presented | every bench changes its inputs 0.2 ns after the rise and passes at every corner; not swept |
 | search delay, searchline edge to MATCH and VALID | see the README's table | at 1.62 V, every corner, IBIAS 3.2 uA |
 
-The set-up sweep's delays (ns, 1.62 V, VREF 0.1 V: at 0.2 V a match has less overdrive and the row reads ~0.5 ns
-more at ss_cold; the delay row's figure is measured from the moving searchline, so a later key shortens it):
+The set-up sweep's delays (ns, 1.62 V, VREF 0.2 V, run build/setup/run of 2026-12-24; the delay row's figure is
+measured from the moving searchline, so a later key shortens it):
 
 | set-up | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| 0.3 ns | 5.22 | 6.52 | 4.32 | 5.60 | 5.33 |
-| 0.2 ns | 5.10 | 6.37 | 4.23 | 5.51 | 5.22 |
-| 0.1 ns | 5.04 | 6.25 | 4.14 | 5.44 | 5.13 |
-| 0 ns | 4.90 | fails | 4.04 | 5.31 | 5.02 |
+| 0.3 ns | 5.52 | 7.10 | 4.47 | 6.20 | 5.51 |
+| 0.2 ns | 5.43 | 7.02 | 4.39 | 6.14 | 5.41 |
+| 0.1 ns | 5.29 | 6.87 | 4.29 | 6.02 | 5.29 |
+| 0 ns | 5.16 | fails | 4.18 | 5.90 | 5.21 |
 | -0.1 ns | fails | fails | fails | fails | fails |
 
 ## Second-segment latch trip (benches/mlsa2_trip.sp, extracted mlsa2, nominal)

@@ -303,3 +303,72 @@ otherwise; each row's figures of record are the CI run's (README).
     0.2 V, MPB at L = 0.52; runs build/signoff/lead300/ss_cold and ff_hot of 2026-12-23, extracted sense
     path): 300 of 300 samples right at both corners, margin 506 to 693 mV at ss_cold and 492 to 721 mV at
     ff_hot, 0 wrong latched bits (docs/lead-300.md), where the first record had 10 of 300 wrong at ff_hot.
+
+
+## Fourth landing (2026-12-24): CI time
+
+40. **search_delay measured a delay on wrong outputs.** (planted fault guard_set_from_first_tap, search_delay
+    bench, tt, 1.62 V) The deck took its delay from MATCH0's and VALID's crossings only: a search whose MATCH0
+    never moved left a measure empty and the row with no value, and a search that crossed to the wrong level
+    would have passed (the trapezoidal method once passed 7.20 ns at ss_cold with MATCH0 never rising, entry
+    25). Cause: "outputs valid" was read as "outputs moved". Fix: the deck reads word 0's MATCH and VALID at
+    the end of each measured cycle (full match, single mismatch, cut in segment 1); if one is wrong, the
+    outputs were not valid within their 25 ns cycle, and it prints delay_ns = 25, a lower bound that fails
+    the 8 ns row. On the design: 5.7078 ns at tt, as before (run build/sd_check/base of 2026-12-24); with the
+    fault applied to a copy: MATCH0 reads a match in the single-mismatch cycle and delay_ns = 25 (run
+    build/sd_fault in that copy). The fault is now aimed at search_delay (5 runs of ~1 minute) instead of
+    wake (5 of ~3 minutes), for CI's time; `make setup-sweep`'s failing set-up times now print 25 too.
+41. **The margin bench's first cycle was idle.** The margin bench searched in its cycles 1 and 2 after an
+    idle cycle 0; the run starts from the operating point with the key already on the transparent input
+    latches, so the idle cycle checked nothing. It now searches from the first CLK rise (cycles 0 and 1, the
+    run 70 ns instead of 95): 374 time points against 486 at ss_cold, ML2 difference 630.25 against
+    630.71 mV (runs build/mg_check/noidle and base of 2026-12-24, nominal); 30 samples each at ss_cold and
+    ff_hot read 492.49 to 674.41 mV with 0 wrong latched bits (run build/mg30), as the CI run of
+    2026-12-23 did with the idle cycle (492 to 675). The 300-sample record (entry 39) was made with the
+    idle cycle.
+42. **The sense path signed off on a bench of its own.** signoff/sense_path.toml judged its row on the
+    macro's margin bench: the same 60 runs of the compare-only core (2,852 kit MOS, ~39 s a run) that
+    tenon_match.toml's margin row makes, ~40 core-minutes twice. Its row asks for one word's sense path
+    raced against the dummy sensor, and that is now its bench (benches/sense_path.sp): word 0 and the dummy
+    word with the macro's own search front (input latches, clk_gate, the 16 searchline drivers,
+    sl_replica), strobe_gen and bias_mirror, and the other 15 words as the gate load they put on the
+    searchlines and the sense column: one kit device a net and kind, its fingers the 15 words' gates
+    (spice/tcam_array_one.spice from tools/mkcore.py; tests/test_mkcore.py holds the table of gates against
+    the leaves' netlists). ~15 s a run. The macro's margin bench keeps what this one leaves out: the 15
+    other amplifiers firing on VREF with word 0's, and all 16 words' latched decisions (margin and
+    margin_decisions, on the same extracted cells). Nominal, with the truncation check of entry 44, the
+    one-word bench reads 610.8, 534.4 and 582.5 mV at ss_cold, ff_hot and tt against 630.3, 590.4 and 632.3
+    on the compare-only core (runs build/sp_one_t1 and build/mg_check/noidle, noidle2 of 2026-12-24): less
+    by 20 to 56 mV, the bench the more pessimistic of the two; the core's figures are at ngspice's own
+    truncation check, good to ~2 % (entry 44), and the cause of the rest was not isolated (the lumped loads
+    carry the other words' gate area but none of their switching). 30 samples each, with the check of entry
+    44: ss_cold 529.7 to 683.2 mV, ff_hot 461.6 to 603.4 mV, 0 wrong
+    latched bits (`signoff run signoff/sense_path.toml`, SIGNOFF PASS, 2026-12-24, 3.8 minutes at -j 4).
+    The project's own row sense_decisions now counts word 0's MATCH and VALID; the 16 words' count is
+    margin_decisions.
+43. **Tried and not kept: a longer step bound in the model's block benches.** The four block benches of the
+    model bench bound the step at 10 ps (its ~19 core-minutes are mostly those benches' ~12,000 time points).
+    At 50 ps they ran 3x faster, but the fitted parameters moved by up to 4.3 % (ml1_slope, ml1_vth,
+    key_sl) and model_delay by 0.6 % at tt (runs build/m10 of 2026-12-24, and build/m50 in a copy): the bound
+    is doing work, as it did in write_col (entry 33), and stays at 10 ps.
+44. **Both margin benches against reltol 1e-4, ten samples each** (entry 33 did two samples of the margin
+    bench). Copies of the configurations with reltol 1e-4 (runs build/rel4b/mg5, sp5 of 2026-12-24, and
+    build/rel4c/mg5 in the clean clone of 129024b for the margin bench with its idle cycle), samples 1 to 5
+    at ss_cold and ff_hot, against the 1e-3 runs (build/mg30, the CI run of 129024b, build/signoff/sense_path):
+
+    | bench | 1e-3 against 1e-4, per sample | the row's figure (worst sample) | decisions |
+    |---|---|---|---|
+    | margin, no idle cycle | -2.04 to +0.21 % (ss_cold sample 2: 542.89 against 554.19 mV) | ff_hot sample 2: 492.49 against 494.15 mV (-0.34 %) | same |
+    | margin, with the idle cycle (129024b) | -1.83 to +0.49 % (ss_cold sample 2: 544.11 against 554.26) | ff_hot sample 2: 492.45 against 494.13 (-0.34 %) | same |
+    | sense_path, ngspice's truncation check (trtol 7) | -3.32 to -0.55 % (ff_hot sample 2: 475.89 against 492.26) | | same |
+    | sense_path, trtol 1 | -0.13 to +0.13 % | ff_hot sample 2: 491.83 against 492.26 (-0.09 %) | same |
+
+    Where the error comes from (ss_cold sample 2 of the margin bench): at 22.5 ns, the end of the race,
+    word 0's ML1 reads 1.306 V at 1e-3 against 1.334 V at 1e-4 and the strobe comes ~50 ps later; ML1
+    charges at ~3 V/ns there, so the 1e-3 run lags by ~10 ps, and the charge shared into ML2 is 2 % less.
+    The one-word bench, with a fifth of the devices, takes longer steps there and read 0.5 to 3.3 % low. Fix
+    for it: trtol 1 in its configuration (the truncation-error check 7 times stricter, a tightening; ~1.9x
+    the time points, ~15 s a run against ~10), within 0.13 %. The macro's margin bench stays at ngspice's
+    trtol: its row's figure is within 0.34 % and no decision changed in twenty samples, and the stricter
+    check would double its 60 runs of the compare-only core; a sample's own figure there is good to ~2 %.
+
