@@ -38,8 +38,8 @@ Limits are the specification's ("tenon-match: specification", binding rows), loc
 (mlsa1, mlsa2, dummy_sense) extracted from its drawn layout and every other leaf a
 schematic with estimated wire loads; **schematic** means all leaves as schematics.
 
-**Which design these figures describe.** Every row comes from the CI run of 2026-12-23 on a clean clone of
-commit 129024b with an empty HOME (`.ci/run`, `make check`; VREF 0.2 V, the second-segment latch's pair of
+**Which design these figures describe.** Every row comes from the CI run of 2026-12-24 on a clean clone of
+commit b5d3c80 with an empty HOME (`.ci/run`, `make check`; VREF 0.2 V, the second-segment latch's pair of
 design notes 38): `SIGNOFF PASS sense_path` and `SIGNOFF OPEN tenon_match` (energy the one open row).
 Source: extracted sense path (mlsa1, mlsa2, dummy_sense), every other leaf a schematic, unless the row
 says otherwise.
@@ -54,9 +54,9 @@ says otherwise.
 | 4 standby current, PD, bias gated off, 1.98 V, 85 C, with the sequencer's routed gates and CLK from a kit inverter | <= 10 uA | 8.31 | ff_hot | met |
 | 4 standby_retention | 0 wrong bits | 0 | ff_hot | met |
 | 5 wake, release to first correct search, worse of IBIAS 3.2 and 4.8 uA | <= 150 ns | tt 15.98, ss_cold 17.54, ff_hot 15.27, sf_cold 16.84, fs_hot 16.00 | all five | met |
-| 6 margin at the strobe, 30 mismatch samples | >= 60 mV | ss_cold 544 to 675, ff_hot 492 to 647 | ss_cold, ff_hot | met |
-| margin_decisions (the project's own row) | 0 wrong bits | 0 in every sample | ss_cold, ff_hot | met |
-| sense_margin (signoff/sense_path.toml: DRC, LVS, extraction pass) | >= 60 mV | ss_cold 544 to 675, ff_hot 492 to 647; sense_decisions 0 in every sample | ss_cold, ff_hot | met |
+| 6 margin at the strobe, 30 mismatch samples, the macro's compare-only core (all 17 amplifiers on VREF) | >= 60 mV | ss_cold 543 to 674, ff_hot 492 to 647 | ss_cold, ff_hot | met |
+| margin_decisions (the project's own row): all 16 words' latched MATCH in both margin searches | 0 wrong bits | 0 in every sample | ss_cold, ff_hot | met |
+| sense_margin (signoff/sense_path.toml: DRC, LVS, extraction pass), one word raced against the dummy (benches/sense_path.sp) | >= 60 mV | ss_cold 530 to 683, ff_hot 462 to 603; sense_decisions (word 0's MATCH and VALID) 0 in every sample | ss_cold, ff_hot | met |
 | stability: the bias servo's phase margin | >= 45 deg | tt 68.8, ss_cold 71.5, ff_hot 66.7, sf_cold 72.7, fs_hot 63.0 | all five | met (schematic: bias_mirror is not drawn) |
 | 7 model_delay against transistors (model against the compare-only core, same search) | <= 15 % | tt 1.34, ss_cold 3.11, ff_hot 1.02, sf_cold 1.98, fs_hot 1.91 (energy within 2.4, 2.7, 4.0, 1.6, 4.0 %) | all five | met |
 | logic_bench: self-checking sequencer bench around the model | 0 failed checks | 0 (244 searches, 113 writes, 154 early requests checked) | no corner (Icarus) | met |
@@ -69,8 +69,8 @@ The 300-sample record (`make lead-300`, outside CI; runs build/signoff/lead300/s
 492 to 721 mV at ff_hot, 0 wrong latched bits (docs/lead-300.md, design notes 39).
 
 Planted faults, each caught by `signoff run` in that CI run: `guard_set_from_first_tap` (strobe_gen's guard
-set from the delay line's first tap: no search after the release is right, and the wake row fails with
-its lower bound; design notes 36), `guard_stage_long_pullup` (a guard pull-up drawn at L = 5: search_delay
+set from the delay line's first tap: word 0's single mismatch reads as a match, and search_delay, which
+counts a delay only on right outputs, fails with its 25 ns lower bound; design notes 40), `guard_stage_long_pullup` (a guard pull-up drawn at L = 5: search_delay
 fails at ss_cold, and the model's fitted STOP-to-STROBE time moves), `wake_count_one_short` (READY at the
 release: the logic bench fails) and, in `signoff/sense_path.toml`, `mlsa2_pair_strip_not_mirrored` (a
 strip of mlsa2's pair drawn unmirrored: LVS fails).
@@ -154,20 +154,41 @@ ranges allow beyond the locked five, docs/crossings.md).
 - The compare-only view (`spice/tcam_core_cmp.spice`, `spice/tcam_array_cmp.spice`) has
   the whole search path and a fixed table tied to the rails, without the write path;
   search_delay, wake and margin use it, because every kit MOS costs ~0.7 MB and a share
-  of each run (design notes 22).
+  of each run (design notes 22). The one-word view (`spice/tcam_array_one.spice`) keeps
+  word 0 and the dummy word in that search path and stands the other 15 words in as the
+  gate load they put on the searchlines and the sense column; `signoff/sense_path.toml`
+  judges the drawn sense path on it (benches/sense_path.sp; design notes 42).
 
 ## CI time
 
-`.ci/run` took 69 minutes on this 8-core, 24 GB machine (the CI run of 2026-12-23 on a clean clone of
-129024b, empty HOME; the 300-sample record and the plots ran beside it for part of that time):
-`signoff/sense_path.toml` ~11 minutes (its 60 margin samples 614 s), `signoff/tenon_match.toml` ~57
-minutes (the spec rows 2709 s at `-j 4`, the three planted faults 754 s), set-up, netlists, layouts and
-pytest ~2 minutes. That is over the 30-minute aim. Summed over the run folders, the simulations take ~212
-core-minutes plus the faults' ~20: the five whole-core search patterns ~89 (17 to 20 minutes each, ~5 GB
-each, so no more than four at once), the margin bench 37 in tenon_match and 40 again in sense_path (the
-same 60 runs of the compare-only core, ~2.2 GB each), the model 19, wake 13, standby 8. On 2 cores that
-is ~120 minutes, **not** well under 120. Named cuts, not yet made: a sense_path bench of one word's sense
-path raced against the dummy (the row's own definition) in place of the whole compare-only core (~35
-core-minutes), and a smaller compare-only core for the margin row. Of a whole-core run, loading, expansion
-and parsing take 2 to 4 % and the transient 97 % (design notes, 22); KLU made it 2.26x faster and gear
-costs ~1.5x of that.
+On this 8-core, 24 GB machine `.ci/run` took **59 minutes** (the CI run of 2026-12-24 on a clean clone of
+b5d3c80, empty HOME, nothing else running): `signoff/sense_path.toml` ~5 minutes (its 60 samples 262 s),
+`signoff/tenon_match.toml` ~53 minutes (the spec rows 2894 s at `-j 4`, the three planted faults 313 s),
+set-up, netlists, layouts and pytest ~2 minutes. That is over the 30-minute aim: `make check` runs four
+simulations at once (`JOBS`, from the cores and the memory: a whole-core run holds ~5 GB), so the five
+whole-core search patterns alone take two rounds of ~18 to 21 minutes. Summed over that run's folders the
+simulations take ~217 core-minutes: the five whole-core search patterns 92, the margin bench's 60 runs of
+the compare-only core 39, the model 19, wake 17, the sense path's 60 runs of its one-word bench 17,
+standby 9, search_delay 5 and the faults' search_delay runs 18.
+
+On 2 cores (the same commit in another clean clone, empty HOME, `taskset -c 0,1` on this machine, so
+`JOBS` = 2; run of 2026-12-24, nothing else running): **114 minutes**, rc 0, the same verdicts:
+`signoff/sense_path.toml` ~9 minutes (its 60 samples 486 s), `signoff/tenon_match.toml` ~106 (the spec
+rows 5946 s, the faults 373 s). That is under CI's 120-minute limit but **not** well under it. Its
+run folders sum to ~230 core-minutes: the whole-core search patterns 102 (20 minutes a run here), margin
+37, the model 23, the faults' search_delay runs 20, wake 17, sense_path 16, standby 9, search_delay 5. Before this
+landing the same work was estimated at ~120 minutes on 2 cores from the 8-core run's folders.
+
+What this landing cut (design notes 40 to 42): the sense path's row moved from the macro's compare-only core
+(60 runs of ~39 s, the same runs the macro's margin row makes) to a one-word bench (~15 s a run); the
+margin bench's idle first cycle went (486 to 374 time points); the first-tap fault is caught by search_delay
+(5 runs of ~1 minute) instead of wake (5 of ~3). Tried and not kept: a 50 ps step bound in the model's block
+benches (3x faster, but the fits moved by up to 4 %; design notes 43). What is left is the whole-core runs
+(7,004 kit MOS, 0.37 s a time point; of a run, loading, expansion and parsing take 2 to 4 % and the
+transient 97 %, design notes 22) and the 60 compare-only runs that margin and margin_decisions need (every
+word's latched decision with all 17 amplifiers firing on VREF). KLU made the whole core 2.26x faster and
+gear costs ~1.5x of that. Cuts not yet made, each to be measured: fewer devices in the whole core (the 16
+bitline drivers are 800 of its 7,004 kit MOS, the 16 searchline drivers 512, which are also a fifth of the
+compare-only core); fewer of the wake bench's eight searches after the release (keeping the post's 150 ns
+rule for a run that never wakes); the model's dummy block bench, which
+carries all 16 words' sense paths as its load at a 10 ps step bound (~6 core-minutes).

@@ -118,7 +118,7 @@ judged on transistors, where the pattern's cycles fit 3.70 pJ + 0.186 pJ a survi
 
 ![energy per search against the words surviving segment 1 (model)](model_energy.png)
 
-## Waveforms (margin and wake benches, nominal sample, extracted sense path; `make plots`, run build/signoff/plots of 2026-12-23, VREF 0.2 V, the pair of design notes 38)
+## Waveforms (margin and wake benches, nominal sample, extracted sense path; `make plots`, run build/signoff/plots of 2026-12-23, VREF 0.2 V, the pair of design notes 38; the margin bench then searched after an idle first cycle, design notes 41)
 
 ![ML1 and ML2 of word 0 around the strobe, full match and single second-segment mismatch](ml_waves.png)
 
@@ -127,7 +127,8 @@ judged on transistors, where the pattern's cycles fit 3.70 pJ + 0.186 pJ a survi
 ## Margin against 300 mismatch samples (`make lead-300`, docs/lead-300.md)
 
 The margin bench at 300 samples at ss_cold and ff_hot (runs build/signoff/lead300/ss_cold and ff_hot of
-2026-12-23, extracted sense path, VREF 0.2 V, the pair of design notes 38), the dummy's lead and every
+2026-12-23, extracted sense path, VREF 0.2 V, the pair of design notes 38, the bench with its idle first
+cycle of then, design notes 41), the dummy's lead and every
 word's decision under mismatch (design review R2): every sample right at both corners, margin 506 to
 693 mV at ss_cold and 492 to 721 mV at ff_hot, 0 wrong latched bits. The first record (VREF 0.1 V, both
 pair devices at L 0.5) had 10 of 300 samples at ff_hot latch a mismatch as a match (design notes, 34).

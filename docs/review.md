@@ -20,11 +20,11 @@ the README's table, with the run that made them.
 | R7 wake 100 to 160 ns | bias_mirror's release kick; the `wake` row at every corner | built; figure in the README table |
 | R8 the clock runs in standby | clk_gate stops CLK into the core under PD; `standby` keeps CLK running at 40 MHz | built |
 | R9 clocked nets in the energy budget | key latches clocked only when a search is asked, data latches only when a write is asked; `energy` row (whole macro, tools/energy.py); per-block breakdown on transistors (`make energy-breakdown`, design notes 28) | built; the row is missed (pending) |
-| R10 CI budget | whole-core runs measured (README, "CI time"); KLU; delay, wake and margin use the compare-only core | measured; over the 30-minute aim (README) |
+| R10 CI budget | whole-core runs measured (README, "CI time"); KLU; delay, wake and margin use the compare-only core; the sense path's own row a one-word bench (design notes 42); `make check` takes its parallel jobs from the cores and the memory | measured on 8 cores and on 2 (README); over the 30-minute aim |
 | second review, case 1: margin blind to VREF kick and offset | `margin` prints delta_mv = 0 when word 0's latched MATCH or VALID is wrong, and `margin_decisions` counts every wrong MATCH bit of both searches in each sample; the search pattern has searches in which every word survives segment 1 | built |
 | second review, case 2: write and search in one cycle | the port rule: a write wins, the search is not evaluated (clk_gate: CLKS needs SEARCH and no WE), VALID stays low and MATCH holds; cycle 48 of the search pattern asks both and is checked (`errors`) | built |
 | F1 write-data latches take the next word's data | WDG = NOR3(CLK, WCLK, NAND2(WE, PDB)) in clk_gate: the data latches close one gate from CLK and stay closed until WCLK has fallen; `function` (the pattern changes the next word's data 0.2 ns after each CLK rise) at every corner; `write_col` drives bl_driver from the real clk_gate and in_latch (F6) | built; shown by `function` (design notes 23) |
-| F2 loose transients make wrong bits and pass a failing row | `[spice] options = "reltol=1e-3 method=gear klu"` in both configurations; no deck loosens it; each row's figure against reltol 1e-4 in docs/design-notes.md (record) | built |
+| F2 loose transients make wrong bits and pass a failing row | `[spice] options = "reltol=1e-3 method=gear klu"` in both configurations (sense_path also trtol 1, stricter); no deck loosens it; each row's figure against reltol 1e-4 in docs/design-notes.md (records, entries 33 and 44) | built |
 | F3 MATCH captured on a fixed delay | capture latch in mlsa2 set and cleared by the fired latch itself; DONE from the dummy word's own mlsa2 capture; `margin_decisions` (every word's decision, 30 samples at ss_cold and ff_hot) and `function` at every corner | built (design notes 24) |
 | F4 delay only at the nominal bias | the datasheet's IBIAS range is 3.2 to 4.8 uA (+/-20 %); the benches sink it through an NMOS mirror (kit devices); `search_delay` at 3.2 uA, `wake` at both ends (its figure is the later) | built |
 | F5 standby leaves out the sequencer and the CLK pin | rtl/sequencer.sv routed by the stock flow; its gate netlist on the kit's cells (spice/sequencer_gates.spice, generated) in the standby bench, CLK from a kit inverter on the measured supply, PD from the sequencer; its clock stops in sleep | built: the standby row in CI |
