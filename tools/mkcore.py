@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Write the SPICE levels above the leaf cells: word, dummy word, array, core.
+"""Write the SPICE levels above the leaf cells: word, dummy word, array, core; the compare-only views
+(the table tied to the rails, no write path) and the one-word array of the sense_path bench.
 
 The files it writes under spice/ are generated; each says so at its top. They
 are regular (16 words, 16 columns), so they come from this one script rather
