@@ -84,7 +84,7 @@ def test_one_word_view():
     text = "\n".join(mkcore.array_one())
     inst = [ln.split()[0] for ln in text.splitlines() if ln and ln[0] == "x"]
     assert "xw0" in inst and "xdw" in inst and "xw1" not in inst
-    assert sum(i.startswith("ldsl") or i.startswith("xldsl") for i in inst) == 32   # SL0..15 and SLB0..15
+    assert sum(i.startswith("xldsl") for i in inst) == 32   # SL0..15 and SLB0..15
     nets = {ln.split()[2] for ln in text.splitlines() if ln.startswith("xld") and not ln.startswith("xldsl")}
     assert nets == set(SHARED)
     # every lump stands for the 15 absent words

@@ -116,6 +116,24 @@ def control_loads(L):
         L.append(f"c{net.lower()} {net} VSS {C_CTL}f   $ {net} along the sense column, estimated")
 
 
+def dummy_instance():
+    return (f"xdw VDD VSS {bits('SL')} {bits('SLB')} VBP VREF CHGB RUN MLRST STROBE EVALB DML2 STOP STOPB DQ "
+            "tcam_dummy_word")
+
+
+def cmp_word_instance(w, val):
+    """Word w of a compare-only array, its stored digits (MSB-first string val) tied to the rails."""
+    ab = [digit_ab(val[B - 1 - j]) for j in range(B - 1, -1, -1)]
+    a = " ".join(x[0] for x in ab)
+    b = " ".join(x[1] for x in ab)
+    return f"xw{w} VDD VSS {bits('SL')} {bits('SLB')} {a} {b} VBP VREF RUN MLRST CHGB STROBE MATCH{w} tcam_word_cmp"
+
+
+def searchline_wires(L):
+    for j in range(B):
+        L += [f"csl{j} SL{j} VSS {C_SL}f   $ searchline wire, estimated", f"cslb{j} SLB{j} VSS {C_SL}f"]
+
+
 def array():
     L = head("tcam_array: 16 words and the dummy word, with estimated wire loads")
     L += [f".subckt tcam_array {array_ports()}"]
@@ -123,8 +141,7 @@ def array():
         d = " ".join((f"AQ{k}" if (w >> k) & 1 else f"AQB{k}") for k in range(4))
         L.append(f"xw{w} VDD VSS WCLK {d} PD " + " ".join(bits(p) for p in ("SL", "SLB", "BLA", "BLAB", "BLB", "BLBB"))
                  + f" VBP VREF RUN MLRST CHGB STROBE MATCH{w} tcam_word")
-    L.append(f"xdw VDD VSS {bits('SL')} {bits('SLB')} VBP VREF CHGB RUN MLRST STROBE EVALB DML2 STOP STOPB DQ "
-             "tcam_dummy_word")
+    L.append(dummy_instance())
     for j in range(B):
         L += [f"csl{j} SL{j} VSS {C_SL}f   $ searchline wire, estimated", f"cslb{j} SLB{j} VSS {C_SL}f",
               f"cbla{j} BLA{j} VSS {C_BL}f   $ bitline wire, estimated", f"cblab{j} BLAB{j} VSS {C_BL}f",
@@ -143,15 +160,9 @@ def array_cmp():
              "* from a fixed table, no write path. Used by the benches that need no writes (delay, margin, wake).")
     L += ["* table, word 0 first (MSB first): " + " ".join(CMP_TABLE)]
     L += [f".subckt tcam_array {array_ports()}"]
-    for w, val in enumerate(CMP_TABLE):
-        ab = [digit_ab(val[B - 1 - j]) for j in range(B - 1, -1, -1)]
-        a = " ".join(x[0] for x in ab)
-        b = " ".join(x[1] for x in ab)
-        L.append(f"xw{w} VDD VSS {bits('SL')} {bits('SLB')} {a} {b} VBP VREF RUN MLRST CHGB STROBE MATCH{w} tcam_word_cmp")
-    L.append(f"xdw VDD VSS {bits('SL')} {bits('SLB')} VBP VREF CHGB RUN MLRST STROBE EVALB DML2 STOP STOPB DQ "
-             "tcam_dummy_word")
-    for j in range(B):
-        L += [f"csl{j} SL{j} VSS {C_SL}f   $ searchline wire, estimated", f"cslb{j} SLB{j} VSS {C_SL}f"]
+    L += [cmp_word_instance(w, val) for w, val in enumerate(CMP_TABLE)]
+    L.append(dummy_instance())
+    searchline_wires(L)
     control_loads(L)
     L += [".ends tcam_array", ""]
     return L
@@ -197,11 +208,8 @@ def array_one():
              "* MATCH1..MATCH15 are left unconnected. No words' kicks on VBP or VREF: the macro's own margin bench\n"
              "* has them (all 17 amplifiers firing on VREF).")
     L += [f".subckt tcam_array {array_ports()}"]
-    ab = [digit_ab(CMP_TABLE[0][B - 1 - j]) for j in range(B - 1, -1, -1)]
-    L.append(f"xw0 VDD VSS {bits('SL')} {bits('SLB')} {' '.join(x[0] for x in ab)} {' '.join(x[1] for x in ab)} "
-             "VBP VREF RUN MLRST CHGB STROBE MATCH0 tcam_word_cmp")
-    L.append(f"xdw VDD VSS {bits('SL')} {bits('SLB')} VBP VREF CHGB RUN MLRST STROBE EVALB DML2 STOP STOPB DQ "
-             "tcam_dummy_word")
+    L.append(cmp_word_instance(0, CMP_TABLE[0]))
+    L.append(dummy_instance())
     L.append(f"* words 1..15 on the searchlines: one compare stack's top gate each, a line")
     for j in range(B - 1, -1, -1):
         for sl in (f"SL{j}", f"SLB{j}"):
@@ -209,8 +217,7 @@ def array_one():
     L.append(f"* words 1..15 on the sense column: their sense paths' gates on the shared nets")
     for net, kind, w, l, n in SENSE_GATES:
         L.append(lump(f"ld{net.lower()}_{kind}{str(l).replace('.', 'p')}", kind, net, w, l, n * OTHER_WORDS))
-    for j in range(B):
-        L += [f"csl{j} SL{j} VSS {C_SL}f   $ searchline wire, estimated", f"cslb{j} SLB{j} VSS {C_SL}f"]
+    searchline_wires(L)
     control_loads(L)
     L += [".ends tcam_array", ""]
     return L
