@@ -2,7 +2,8 @@
 #   make            netlists of every leaf schematic into build/spice, and the drawn cells (make layout)
 #   make demo       the typical search pattern, its table and match vectors
 #   make check      the whole check (what CI runs)
-#   make energy-breakdown, make lead-300, make crossings, make plots, make setup-sweep, make model-streams: longer records outside CI (below)
+#   make energy-breakdown, make lead-300, make crossings, make plots, make setup-sweep, make model-streams, make model-params: longer records outside CI (below)
+#   make user-bench  a chip's own testbench of the top tenon_match in Icarus 13, Icarus 12 and Verilator 5
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -55,6 +56,7 @@ generated:
 
 test:
 	$(PYTHON) -m pytest -q tests
+	tclsh tests/tcl/all.tcl
 
 # -j $(JOBS): a whole-core ngspice run holds ~5 GB (the kit's models are copied per device)
 check: all generated test
@@ -170,3 +172,16 @@ model-streams: all
 
 clean:
 	rm -rf build
+
+# The model's parameter file at every corner (model/params_CORNER.txt, generated; tt's also comes from
+# model-streams, with the same fit): the model bench at the four other corners, copied by a Tcl script.
+PARAMS_OUT ?= build/signoff/model_params
+.PHONY: model-params
+model-params: all
+	signoff sim signoff/tenon_match.toml model --corner ss_cold,ff_hot,sf_cold,fs_hot -j 4 --out $(PARAMS_OUT)
+	tclsh tools/model_params.tcl $(PARAMS_OUT) "$(PARAMS_OUT) of $$(date -u +%Y-%m-%d)" ss_cold ff_hot sf_cold fs_hot
+
+# A chip's own testbench of tenon_match in Icarus 13 and 12 and Verilator 5 (also a bench of the check).
+.PHONY: user-bench
+user-bench:
+	tclsh tools/user_bench.tcl

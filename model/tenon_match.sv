@@ -35,7 +35,12 @@
 // then leaves its word unknown (its MATCH bit 'x) until it is written again. PD high keeps the table.
 `timescale 1ns / 1ps
 
-module tcam_core_model (
+module tcam_core_model #(
+  // the fitted parameter file (model/params_CORNER.txt); +model_params=FILE on the simulator's command line
+  // takes precedence, and one of the two must name a file. Untyped: Icarus 13 cannot bind a `string`
+  // parameter in an expression.
+  parameter PARAMS = ""
+) (
   input  logic        CLK, SEARCH, WE, PD,
   input  logic [3:0]  WADDR,
   input  logic [15:0] WD, WX, KEY, KMASK,
@@ -49,12 +54,41 @@ module tcam_core_model (
 
   // ---------------------------------------------------------------- fitted parameters
   localparam int NP = 29;
-  string pname [NP] = '{
-    "key_sl_ns", "clk_eval_ns", "chgb_fall_ns", "dummy_t0_ns", "dummy_slope_v_per_ns", "dummy_vth_v",
-    "stop_chgb_ns", "stop_strobe_ns", "strobe_valid_ns", "ml1_t0_ns", "ml1_slope_v_per_ns", "ml1_vth_v",
-    "ml1_mis_v", "share_ratio", "ml2_tau_ns", "vref_v", "dec_up_t0_ns", "dec_up_k_ns", "dec_down_t0_ns",
-    "dec_down_k_ns", "clear_ns", "e_front_pj", "e_line_pj", "e_fixed_pj", "e_word_cut_pj",
-    "e_word_match_pj", "e_word_mis2_pj", "p_bias_uw", "wake_ns"};
+  // parameter names by index: a function, since an array literal of strings does not compile in Icarus 12
+  function automatic string pname(input int i);
+    case (i)
+      0: return "key_sl_ns";
+      1: return "clk_eval_ns";
+      2: return "chgb_fall_ns";
+      3: return "dummy_t0_ns";
+      4: return "dummy_slope_v_per_ns";
+      5: return "dummy_vth_v";
+      6: return "stop_chgb_ns";
+      7: return "stop_strobe_ns";
+      8: return "strobe_valid_ns";
+      9: return "ml1_t0_ns";
+      10: return "ml1_slope_v_per_ns";
+      11: return "ml1_vth_v";
+      12: return "ml1_mis_v";
+      13: return "share_ratio";
+      14: return "ml2_tau_ns";
+      15: return "vref_v";
+      16: return "dec_up_t0_ns";
+      17: return "dec_up_k_ns";
+      18: return "dec_down_t0_ns";
+      19: return "dec_down_k_ns";
+      20: return "clear_ns";
+      21: return "e_front_pj";
+      22: return "e_line_pj";
+      23: return "e_fixed_pj";
+      24: return "e_word_cut_pj";
+      25: return "e_word_match_pj";
+      26: return "e_word_mis2_pj";
+      27: return "p_bias_uw";
+      28: return "wake_ns";
+      default: return "";
+    endcase
+  endfunction
   real pval [NP];
   bit  pseen [NP];
   bit params_done = 0;
@@ -63,36 +97,44 @@ module tcam_core_model (
        clear_ns, e_front_pj, e_line_pj, e_fixed_pj, e_word_cut_pj, e_word_match_pj, e_word_mis2_pj, p_bias_uw, wake_ns;
 
   function automatic real p(input string name);
-    for (int i = 0; i < NP; i++) if (pname[i] == name) return pval[i];
+    for (int i = 0; i < NP; i++) if (pname(i) == name) return pval[i];
     $fatal(1, "tcam_core_model: no parameter %s", name);
     return 0.0;
   endfunction
 
   initial begin : read_params
-    string fname, line, name;
+    string fname, name, text;
+    reg [8*256-1:0] line;         // a vector, not a string: Icarus 12's $fgets takes only a reg; 256 characters a line at most (Verilator's limit)
     int fd, n, lineno;
     real v;
-    if (!$value$plusargs("model_params=%s", fname))
-      $fatal(1, "tcam_core_model: no +model_params=FILE");
+    bit known;
+    if (!$value$plusargs("model_params=%s", fname)) fname = PARAMS;
+    if (fname.len() == 0)
+      $fatal(1, "tcam_core_model: no parameter file: set PARAMS or +model_params=FILE");
     fd = $fopen(fname, "r");
     if (fd == 0) $fatal(1, "tcam_core_model: cannot open %s", fname);
     lineno = 0;
+    line = '0;
     while ($fgets(line, fd)) begin
       lineno++;
-      n = $sscanf(line, "%s %f", name, v);
-      if (n <= 0 || name.len() == 0 || name.substr(0, 0) == "#") continue;
-      if (n != 2) $fatal(1, "tcam_core_model: %s line %0d is not `name value`: %s", fname, lineno, line);
-      begin : find
-        bit known;
+      if (line[7:0] != 8'h0a && !$feof(fd))
+        $fatal(1, "tcam_core_model: %s line %0d is longer than 255 characters", fname, lineno);
+      name = "";
+      text = $sformatf("%0s", line);   // the characters read, without the vector's leading zero bytes
+      n = $sscanf(text, "%s %f", name, v);
+      // a blank line or a comment (`#` first) is skipped; every other line is `name value`
+      if (n > 0 && name.len() > 0 && name.substr(0, 0) != "#") begin
+        if (n != 2) $fatal(1, "tcam_core_model: %s line %0d is not `name value`: %s", fname, lineno, text);
         known = 0;
         for (int i = 0; i < NP; i++)
-          if (pname[i] == name) begin pval[i] = v; pseen[i] = 1; known = 1; end
+          if (pname(i) == name) begin pval[i] = v; pseen[i] = 1; known = 1; end
         if (!known) $fatal(1, "tcam_core_model: %s line %0d: unknown parameter %s", fname, lineno, name);
       end
+      line = '0;
     end
     $fclose(fd);
     for (int i = 0; i < NP; i++)
-      if (!pseen[i]) $fatal(1, "tcam_core_model: %s has no parameter %s", fname, pname[i]);
+      if (!pseen[i]) $fatal(1, "tcam_core_model: %s has no parameter %s", fname, pname(i));
     key_sl_ns = p("key_sl_ns");
     clk_eval_ns = p("clk_eval_ns");
     chgb_fall_ns = p("chgb_fall_ns");
@@ -134,6 +176,9 @@ module tcam_core_model (
   realtime t_key_edge, t_clk_fall, t_clk_rise;
   logic [15:0] key_l, kmask_l;  // the key latches' content
   bit seen_rise;
+  logic [NW-1:0] m_next;        // each word's decision of the last search, and when it moves MATCH
+  real m_delay [NW];
+  event decided;
 
   initial begin
     for (int w = 0; w < NW; w++) begin d[w] = '0; x_[w] = '0; end
@@ -197,13 +242,13 @@ module tcam_core_model (
       if (PD === 1'b1) begin
         // clocks gated inside: nothing is written, the table is kept
         if (s === 1'b1) begin MATCH <= 'x; VALID <= 1'bx; end
-      end else if (!settled || $isunknown({addr, wd, wx})) begin
-        if (!$isunknown(addr)) unknown[addr] = 1'b1; else unknown = '1;
+      end else if (!settled || (^addr === 1'bx || ^wd === 1'bx || ^wx === 1'bx)) begin
+        if (^addr !== 1'bx) unknown[addr] = 1'b1; else unknown = '1;
         MATCH <= 'x; VALID <= 1'bx;
       end else begin
         d[addr] = wd & ~wx; x_[addr] = wx; unknown[addr] = 1'b0;
       end
-    end else if (s === 1'b1 && (!settled || $isunknown({key, kmask}))) begin
+    end else if (s === 1'b1 && (!settled || (^key === 1'bx || ^kmask === 1'bx))) begin
       MATCH <= 'x; VALID <= 1'bx;
     end else if (s === 1'b1) begin
       // ---- searchlines: KMASK = 1 drives SL = SLB = 0
@@ -260,8 +305,24 @@ module tcam_core_model (
           + nsurv_s * (e_word_mis2_pj - e_word_cut_pj)
           + p_bias_uw * 1e-6 * period * 1e-9 * 1e12;
       e_search_pj = e;
-      for (int w = 0; w < NW; w++) MATCH[w] <= #(tw[w]) (xm[w] ? 1'bx : newm[w]);
+      for (int w = 0; w < NW; w++) begin
+        m_next[w] = xm[w] ? 1'bx : newm[w];
+        m_delay[w] = tw[w];
+      end
+      -> decided;
       VALID <= #(tval) 1'b1;
+    end
+  end
+
+  // each MATCH bit moves at its own decision time: one process a bit (an intra-assignment delay on
+  // MATCH[w] inside the loop above moved only MATCH[15] under Verilator 5, which reads w after the delay)
+  for (genvar g = 0; g < NW; g++) begin : match_bit
+    always @(decided) begin : move
+      logic v;
+      real dly;
+      v = m_next[g];
+      dly = m_delay[g];
+      MATCH[g] <= #(dly) v;
     end
   end
 endmodule

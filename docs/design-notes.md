@@ -372,3 +372,24 @@ otherwise; each row's figures of record are the CI run's (README).
     trtol: its row's figure is within 0.34 % and no decision changed in twenty samples, and the stricter
     check would double its 60 runs of the compare-only core; a sample's own figure there is good to ~2 %.
 
+
+## Fifth landing (2026-12-24): the model in a chip's testbench
+
+45. **The model read X on every MATCH in a chip's testbench, and did not compile in Icarus 12.** (design
+    review of the third landing, F10) Causes, each reproduced here on the model as it stood: (a) the write
+    and key checks tested `$isunknown` over a concatenation (`{addr, wd, wx}`), which Icarus 13 can read as
+    unknown for known values depending on how the compile lays out memory, so a write was taken as unknown;
+    (b) Icarus 12 rejected the parameter reader (`continue`, an array literal of strings, `$fgets` into a
+    string); (c) under Verilator 5 `--timing` the per-bit `MATCH[w] <= #(tw[w]) ...` inside the loop moved
+    only MATCH[15] (the index read after the delay). Fix: each vector tested alone (`^v === 1'bx`); the
+    reader without those constructs (a 256-character line buffer, a line longer fails); one process a MATCH
+    bit, woken by an event with its value and delay; the parameter file also settable by the parameter
+    `PARAMS` (untyped: Icarus 13 cannot bind a `string` parameter in an expression). A top module
+    `tenon_match` with the macro's pins (model/tenon_match_top.sv) and a parameter file for each of the five
+    corners (`make model-params`, run build/signoff/model_params of 2026-12-24; tt's fit there is the
+    committed params_tt.txt to the digit). Shown by tests/logic/user_tb.sv, written from the datasheet: 0
+    failed checks of 205 in each of 30 runs (Icarus 13.0 and 12.0 and Verilator 5.046, compiled alone and
+    with one more module, five parameter files; `tclsh tools/user_bench.tcl`, run of 2026-12-24, model), and
+    the `user_bench` row. The sequencer bench still reads 0 failures and 0 reset unknowns
+    (tools/sequencer_sim.py), and model_delay 1.336 % at tt and 3.114 % at ss_cold as before (run
+    build/signoff/model_chk of 2026-12-24, before the per-bit MATCH processes).

@@ -32,3 +32,7 @@ the README's table, with the run that made them.
 | F7 bias_wake loads VBP with 17 tails | `bias_wake` and `bias_servo` load VBP with the 17 charge sources behind their switches, the dummy comparator's tail and the wire; `stability` (phase margin, loop broken at MD's gate by double injection, the window held open) at every corner | built |
 | F8 CI over its aim, memory-bound | KLU and gear; design notes 22 corrected; CI time in the README | measured |
 | F9 leaf schematics not drawn | every leaf drawn in xschem with wires (tcam_cell, tcam_cmp_cell, mlsa1, mlsa2, dummy_sense; then bias_mirror, clk_gate, strobe_gen, sl_driver, sl_replica, bl_driver, wl_driver, in_latch); tools/sch_draft.py removed; each redrawn leaf's netlist compared device by device with the one before (same devices, sizes and connections) and bias_wake, write_col rerun with the same figures | built |
+| F10 the model reads X on every MATCH in a chip's testbench | each vector tested alone (`^v === 1'bx`); a reader that Icarus 12 compiles; one process a MATCH bit (Verilator); the top `tenon_match` with the macro's pins; a parameter file for each corner; `user_bench` (tests/logic/user_tb.sv compiled alone and with one more module, in Icarus 13 and 12 and Verilator 5, five parameter files: 30 runs, 0 failed checks; design notes 45) | built |
+| F11 the trip bench bleeds off the kick it measures | not mended yet: benches/mlsa2_trip.sp still holds ML2 through 20 kOhm | open |
+| F12 the datasheet does not let a chip team integrate | pins, the top module, the parameter files and how to select them now in the datasheet ("Using the model in a chip's testbench"); clock to MATCH and VALID, maximum clock, set-up and hold of every input, IBIAS compliance and VREF range not measured yet | in part |
+| F13 energy 1.2 pJ over, 0.9 pJ of it the drawing | the compact redraw and the front-end cuts not made yet; `energy` stays in signoff/pending | open |
