@@ -391,5 +391,6 @@ otherwise; each row's figures of record are the CI run's (README).
     failed checks of 205 in each of 30 runs (Icarus 13.0 and 12.0 and Verilator 5.046, compiled alone and
     with one more module, five parameter files; `tclsh tools/user_bench.tcl`, run of 2026-12-24, model), and
     the `user_bench` row. The sequencer bench still reads 0 failures and 0 reset unknowns
-    (tools/sequencer_sim.py), and model_delay 1.336 % at tt and 3.114 % at ss_cold as before (run
-    build/signoff/model_chk of 2026-12-24, before the per-bit MATCH processes).
+    (tools/sequencer_sim.py), and model_delay reads as before: 1.336 % at tt and 3.114 % at ss_cold (run
+    build/signoff/model_chk of 2026-12-24, before the per-bit MATCH processes), 1.336 % at tt and 1.022 % at
+    ff_hot (run build/signoff/model_chk2 of 2026-12-24, with them).
