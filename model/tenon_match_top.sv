@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
-// tenon_match: the macro's top as a chip integrates it (datasheet, "Pins"): the sleep-and-wake sequencer
-// (rtl/sequencer.sv) around tcam_core_model. Compile both files; choose the corner with the parameter
-// PARAMS_FILE (or +model_params=FILE), e.g. model/params_ss_cold.txt.
+// tenon_match: the macro's top as a chip integrates it (datasheet, "Using the model in a chip's testbench"):
+// the sleep-and-wake sequencer (rtl/sequencer.sv) around tcam_core_model. Compile the three files; choose
+// the corner with the parameter PARAMS_FILE (or +model_params=FILE), e.g. model/params_ss_cold.txt.
 //
 // The analog pins are logic levels here: VDD = 1 and VSS = 0 power the macro; IBIAS = 1 means the bias
 // current flows and VREF = 1 that the reference is in range. Anything else is taken as power-down of the

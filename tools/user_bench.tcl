@@ -30,19 +30,20 @@ proc fail {msg} { puts stderr "user_bench: $msg"; exit 1 }
 
 # run a command in the root, its output to a log; returns the output, fails on a non-zero exit
 proc run {log args} {
-    global root
-    set rc [catch {exec -ignorestderr {*}$args 2>@1} text opts]
+    set rc [catch {exec -ignorestderr {*}$args 2>@1} text]
     set f [open $log w]; puts $f $text; close $f
     if {$rc} { fail "[lindex $args 0] failed (see $log)" }
     return $text
 }
 
+# the simulator's version, which must match pattern: Icarus answers -V (and exits non-zero with no
+# input file), Verilator --version
 proc version_of {cmd pattern} {
-    if {[catch {exec $cmd -V 2>@1} v] && ![regexp $pattern $v]} {
-        if {[catch {exec $cmd --version 2>@1} v]} { fail "$cmd: no version" }
+    foreach flag {-V --version} {
+        catch {exec $cmd $flag 2>@1} v
+        if {[regexp $pattern $v m]} { return $m }
     }
-    if {![regexp $pattern $v m]} { fail "$cmd: not the expected simulator: [lindex [split $v \n] 0]" }
-    return $m
+    fail "$cmd: not the expected simulator: [lindex [split $v \n] 0]"
 }
 
 set sims [list \
@@ -68,8 +69,6 @@ foreach {sim cmd pattern} $sims {
         set dir [file join $out $sim-$variant]
         file delete -force $dir; file mkdir $dir
         if {$sim eq "verilator"} {
-            set targs {}
-            foreach t $tops { lappend targs --top-module $t }
             # Verilator takes one top: the extra module is then a second root it keeps with -Wno-MULTITOP
             set vargs [list --binary --timing -Wno-fatal -Wno-lint -Wno-style -Wno-MULTITOP -Mdir $dir -o sim]
             if {$variant eq "alone"} { lappend vargs --top-module user_tb }
