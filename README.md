@@ -120,7 +120,8 @@ ranges allow beyond the locked five, docs/crossings.md).
 | `tools/` | Tcl: `model_params.tcl` (the per-corner parameter files), `user_bench.tcl` (the chip testbench's runs). Python, not yet ported to Tcl (the specification's language): the measurement scripts (energy, match check, wake, loop gain, lead summary) and the generators: product code, tested in `tests/` |
 | `tests/` | pytest tests; `tests/tcl/` tcltest tests of the Tcl scripts; `tests/logic/` SystemVerilog benches; `tests/cases/` inputs they write; `tests/faults/` planted faults |
 | `signoff/` | the two configurations, their locked limits, `pending` |
-| `docs/` | datasheet, design notes (each failure, its cause and fix), the review table, layout plots |
+| `docs/` | datasheet, design notes (each failure, its cause and fix), layout plots |
+| `doc/` | `design_review.rst`: each finding of the design reviews, its case, severity, fix and the test or run that covers it |
 
 ## Architecture notes
 
