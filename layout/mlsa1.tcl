@@ -71,23 +71,34 @@ set mlrst [list [expr {$x + 0.57}] 1.0 [expr {$x + 0.86}] 1.29]
 # SB leaves on metal2 (0.515 to 0.655) to the keeper and the output inverter
 stack [expr {$P(SBn) + 0.085}] 0.585
 
-# precharge and keeper of SB: SB | MKP (L 2) | VDD | MPRE | SB, and under it
-# SB | MKN | kn | MKR | VSS, MKN under MKP's right end (gate MLSO) and MKR under MPRE (gate RUN, one poly)
-set e [strip pdiff pdc 4.93 2.62 3.04 {{c SB1} {g 2.0 gKP} {c VB1} {g 0.15 gPa} {c SB2}}]
+# precharge and keeper of SB: SB | MKS | kp | MKL (L 1.85) | VDD | MPRE | SB, and under it
+# SB | MKN | kn | MKR | VSS, MKN under MKL's right end and MKR under MPRE (gate RUN, one poly). The high
+# keeper is MKS (gate MLSO, L 0.15) in series with MKL (always on, gate VSS): as weak as one device at
+# L 2, with its gate area off MLSO (design notes, 37).
+set e [strip pdiff pdc 4.93 2.62 3.04 {{c SB1} {g 0.15 gKS} {n 0.28} {g 1.85 gKL} {c VB1} {g 0.15 gPa} {c SB2}}]
 tovdd $P(VB1)
-set xk [expr {$P(gKP) + 1.58}]
+set xk [expr {$P(gPa) - 0.70}]
 strip ndiff ndc $xk 0.36 0.78 {{c SBk} {g 0.15 gKN} {n 0.28} {g 0.15 gKR} {c VSk}}
 tovss $P(VSk)
-p poly $P(gKN) 0.9 [expr {$P(gKN) + 0.15}] 2.5
+p poly $P(gKN) 0.9 [expr {$P(gKN) + 0.15}] 2.1
 p poly $P(gKR) 0.9 [expr {$P(gKR) + 0.15}] 2.55
+# MKS's gate down to MLSO's line (below); MKL's gate down on a poly tab, on li to VSS
+p poly $P(gKS) 1.3 [expr {$P(gKS) + 0.15}] 2.55
+set xg [expr {$P(gKL) + 0.5}]
+p poly $xg 1.85 [expr {$xg + 0.33}] 2.55
+pcon [expr {$xg + 0.08}] 1.95
+p li [expr {$xg + 0.08}] 0.04 [expr {$xg + 0.25}] 2.03
+c17 mcon [expr {$xg + 0.08}] 0.06
 # SB: both PMOS ends on metal2 at the top, down to the line at the bottom, and the NMOS end
 foreach n {SB1 SB2} {stack [expr {$P($n) + 0.085}] 2.81}
 p m2 [expr {$P(SB1) - 0.075}] 2.74 [expr {$P(SB2) + 0.245}] 2.88
 p m2 [expr {$P(SB1) + 0.015}] 0.515 [expr {$P(SB1) + 0.155}] 2.88
 stack [expr {$P(SBk) + 0.085}] 0.585
-# MLSO on the keeper's gates; RUN on the precharge's
+# MLSO on the keepers' gates (MKN's and MKS's); RUN on the precharge's
 pcon [expr {$P(gKN) - 0.01}] 1.2
 c17 mcon [expr {$P(gKN) - 0.01}] 1.2
+pcon [expr {$P(gKS) - 0.01}] 1.2
+c17 mcon [expr {$P(gKS) - 0.01}] 1.2
 set xr [expr {$P(gKR) - 0.01}]
 pcon $xr 1.8
 c17 mcon $xr 1.8
@@ -140,8 +151,8 @@ if {!$dummy} {
 foreach n {On Op Bn Bp} {c17 mcon $P($n) [expr {[string index $n 1] eq "n" ? 0.50 : 2.40}]}
 p m1 [expr {$out - 0.03}] 0.44 [expr {$out + 0.20}] 2.63
 p m1 [expr {$outb - 0.03}] 0.44 [expr {$outb + 0.20}] 2.63
-# MLSO from the output column to the keeper's gate
-p m1 [expr {$P(gKN) - 0.07}] 1.17 [expr {$out + 0.20}] 1.40
+# MLSO from the output column to the keepers' gates
+p m1 [expr {$P(gKS) - 0.07}] 1.17 [expr {$out + 0.20}] 1.40
 # SB line on metal2, from N1's drain to MO1's gate
 p m2 [expr {$P(SBn) - 0.075}] 0.515 [expr {$sbx + 0.16}] 0.655
 p m2 [expr {$sbx - 0.16}] 0.515 [expr {$sbx + 0.16}] 1.1
@@ -192,7 +203,7 @@ label_pin CHGB m1 [expr {$xc1 - 0.075}] 1.52 [expr {$xc1 + 0.245}] 1.84 4
 label_pin RUN m1 [expr {$xr - 0.07}] 1.72 [expr {$xr + 0.24}] 2.05 5
 label_pin MLRST m1 {*}$mlrst 6
 label_pin $pin(ML1) m1 {*}$ml1 7 bidirectional
-label_pin $pin(MLSO) m1 [expr {$P(gKN) - 0.07}] 1.17 [expr {$out + 0.20}] 1.40 8 output
+label_pin $pin(MLSO) m1 [expr {$P(gKS) - 0.07}] 1.17 [expr {$out + 0.20}] 1.40 8 output
 label_pin $pin(MLSOB) m1 [expr {$outb - 0.03}] 0.44 [expr {$outb + 0.20}] 2.63 9 output
 
 # ---------------------------------------------------------------- check and write

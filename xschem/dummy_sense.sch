@@ -7,7 +7,7 @@ E {}
 T {dummy_sense: the all-X dummy word's first-segment sensor; its trip is STOP, which ends every M1} -260 -620 0 0 0.3 0.3 {}
 T {The dummy ML1 carries a linear lead capacitor so that it trips after every matching word (design review R2).} -260 -590 0 0 0.3 0.3 {}
 T {Same M1, switch, reset, N1 and set-reset sense latch as mlsa1; the dummy's Npass and ML2 reset sit in its own mlsa2 (MLSO = STOP).} -260 -560 0 0 0.3 0.3 {}
-T {The latch: MO1 (SB to STOP) against the keepers MKP / MKN+MKR (STOP to SB), drawn crossed. NMOS bodies at VSS, PMOS bodies at VDD.} -260 -530 0 0 0.3 0.3 {}
+T {The latch: MO1 (SB to STOP) against the keepers MKS+MKL / MKN+MKR (STOP to SB), drawn crossed. NMOS bodies at VSS, PMOS bodies at VDD.} -260 -530 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -250 -420 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -250 180 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -250 -340 0 0 {name=p3 lab=VBP}
@@ -35,8 +35,11 @@ T {dummy N1: the same device
 as each word's N1} 580 32 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 550 -320 0 0 {name=MPRE W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {as in mlsa1} 580 -286 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -320 0 1 {name=MKP W=0.42 L=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {as in mlsa1} 1070 -286 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -320 0 1 {name=MKS W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {as in mlsa1: the high keeper's switch,
+gate STOP at L = 0.15} 1070 -286 0 1 0.2 0.2 {}
+T {as in mlsa1: the high keeper's length, always on,
+L = 1.85 in series with MKS (as weak as one L = 2)} 1070 -470 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -160 0 1 {name=MKN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {as in mlsa1} 1070 -128 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 1 {name=MKR W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -62,8 +65,6 @@ N 20 -370 20 -420 {lab=VDD}
 N 20 -340 20 -370 {lab=VDD}
 N 570 -350 570 -420 {lab=VDD}
 N 570 -320 570 -350 {lab=VDD}
-N 1080 -350 1080 -420 {lab=VDD}
-N 1080 -320 1080 -350 {lab=VDD}
 N 1370 -350 1370 -420 {lab=VDD}
 N 1370 -320 1370 -350 {lab=VDD}
 N 1720 -350 1720 -420 {lab=VDD}
@@ -132,3 +133,11 @@ N 1680 -250 1680 -160 {lab=STOP}
 N 1720 -290 1720 -240 {lab=STOPB}
 N 1720 -240 1720 -190 {lab=STOPB}
 N 1720 -240 1900 -240 {lab=STOPB}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -390 0 1 {name=MKL W=0.42 L=1.85 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1080 -390 1080 -420 {lab=VDD}
+N 1080 -360 1080 -350 {lab=kp}
+C {devices/lab_wire.sym} 1080 -355 0 1 {name=l40 lab=kp}
+N 1120 -390 1160 -390 {lab=VSS}
+C {devices/lab_pin.sym} 1160 -390 0 1 {name=l41 lab=VSS}
+N 1080 -320 1040 -320 {lab=VDD}
+C {devices/lab_pin.sym} 1040 -320 0 0 {name=l42 lab=VDD}

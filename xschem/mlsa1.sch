@@ -7,7 +7,7 @@ E {}
 T {mlsa1: first-segment sense of one word (current race, selective precharge)} -260 -620 0 0 0.3 0.3 {}
 T {M1 charges ML1 from VBP while CHGB is low; N1 sets the MLSO latch when ML1 crosses its threshold;} -260 -590 0 0 0.3 0.3 {}
 T {MLSO stays set when charge sharing pulls ML1 down; MLRST (RUN low) clears ML1 and the latch.} -260 -560 0 0 0.3 0.3 {}
-T {The latch: MO1 (SB to MLSO) against the keepers MKP / MKN+MKR (MLSO to SB), drawn crossed. NMOS bodies at VSS, PMOS bodies at VDD.} -260 -530 0 0 0.3 0.3 {}
+T {The latch: MO1 (SB to MLSO) against the keepers MKS+MKL / MKN+MKR (MLSO to SB), drawn crossed. NMOS bodies at VSS, PMOS bodies at VDD.} -260 -530 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -250 -420 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -250 140 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -250 -340 0 0 {name=p3 lab=VBP}
@@ -30,9 +30,12 @@ T {N1 threshold device: minimum, the same device
 as the dummy's sensor so both trip alike} 480 32 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 -320 0 0 {name=MPRE W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {SB precharge while reset: 0.42, ~0.2 ns (RUN drives 17 of them)} 480 -286 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -320 0 1 {name=MKP W=0.42 L=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {high keeper: weak (L = 2, ~5 uA) so N1 sets
-the latch just above its threshold} 970 -286 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -320 0 1 {name=MKS W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {high keeper's switch: gate MLSO at L = 0.15, ~0.5 fF of
+gate on MLSO (one device at L = 2 put ~7 fF there)} 970 -286 0 1 0.2 0.2 {}
+T {high keeper's length: always on (gate VSS), L = 1.85 in
+series with MKS: as weak as one L = 2 device (~5 uA), so N1
+sets the latch just above its threshold} 970 -470 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -160 0 1 {name=MKN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {low keeper: holds MLSO set when sharing
 pulls ML1 down; L = 0.15 closes the latch quickly} 970 -128 0 1 0.2 0.2 {}
@@ -41,10 +44,10 @@ T {opens the low keeper in reset, so MPRE meets no fight
 (a ratio the cold pfet loses at 1.62 V)} 970 70 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1250 -320 0 0 {name=MO1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {MLSO driver: Npass, the fire NAND of mlsa2
-and the keepers (~5 fF)} 1280 -286 0 0 0.2 0.2 {}
+and the keepers' switches} 1280 -286 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 -160 0 0 {name=MO1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {MLSO driver: Npass, the fire NAND of mlsa2
-and the keepers (~5 fF)} 1280 -128 0 0 0.2 0.2 {}
+and the keepers' switches} 1280 -128 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -320 0 0 {name=MO2P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {MLSOB: the capture clear of mlsa2
 (RSB, ~2 fF)} 1630 -286 0 0 0.2 0.2 {}
@@ -60,8 +63,6 @@ N 20 -370 20 -420 {lab=VDD}
 N 20 -340 20 -370 {lab=VDD}
 N 470 -350 470 -420 {lab=VDD}
 N 470 -320 470 -350 {lab=VDD}
-N 980 -350 980 -420 {lab=VDD}
-N 980 -320 980 -350 {lab=VDD}
 N 1270 -350 1270 -420 {lab=VDD}
 N 1270 -320 1270 -350 {lab=VDD}
 N 1620 -350 1620 -420 {lab=VDD}
@@ -126,3 +127,11 @@ N 1580 -250 1580 -160 {lab=MLSO}
 N 1620 -290 1620 -240 {lab=MLSOB}
 N 1620 -240 1620 -190 {lab=MLSOB}
 N 1620 -240 1800 -240 {lab=MLSOB}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -390 0 1 {name=MKL W=0.42 L=1.85 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 980 -390 980 -420 {lab=VDD}
+N 980 -360 980 -350 {lab=kp}
+C {devices/lab_wire.sym} 980 -355 0 1 {name=l40 lab=kp}
+N 1020 -390 1060 -390 {lab=VSS}
+C {devices/lab_pin.sym} 1060 -390 0 1 {name=l41 lab=VSS}
+N 980 -320 940 -320 {lab=VDD}
+C {devices/lab_pin.sym} 940 -320 0 0 {name=l42 lab=VDD}
