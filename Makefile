@@ -2,7 +2,8 @@
 #   make            netlists of every leaf schematic into build/spice, and the drawn cells (make layout)
 #   make demo       the typical search pattern, its table and match vectors
 #   make check      the whole check (what CI runs)
-#   make energy-breakdown, make lead-300, make crossings, make plots, make setup-sweep, make model-streams, make model-params: longer records outside CI (below)
+#   make energy-breakdown, make lead-300, make crossings, make plots, make setup-sweep, make mlsa2-trip, make model-streams,
+#   make model-params: longer records outside CI (below)
 #   make user-bench  a chip's own testbench of the top tenon_match in Icarus 13, Icarus 12 and Verilator 5
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -141,6 +142,14 @@ setup-sweep: all
 	$(PYTHON) tools/setup_sweep.py write build/setup $(SETUPS) > build/setup.benches
 	signoff sim build/setup/tenon_match.toml $$(cat build/setup.benches) --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
 	  --at vdd=1.62 -j $(JOBS) --out build/setup/run || true
+
+# Where the second-segment latch trips against VREF (benches/mlsa2_trip.sp, no row), outside CI: the five
+# corners, with all seventeen latches firing (fire_odd = 1) and with nine (fire_odd = 0).
+TRIP_OUT ?= build/trip_sw/run
+.PHONY: mlsa2-trip
+mlsa2-trip: all
+	signoff sim signoff/tenon_match.toml mlsa2_trip --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at fire_odd=1,0 \
+	  -j $(JOBS) --out $(TRIP_OUT)
 
 # The crossings of the ranges, once, outside CI (specification, "The check"): each block's shortest bench at
 # corners the locked five do not hold. A copy of the configuration with these corners added is written to

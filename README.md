@@ -156,8 +156,10 @@ ranges allow beyond the locked five, docs/crossings.md).
   with the compare-only core on the same search; its long streams are `make model-streams`.
 - VREF is 0.2 V (the architecture's ~0.1 V left too little room below it for the second-segment latch's
   offset toward match at ff_hot; design notes, 34 and 35). That offset (the tail's kick on a floating ML2
-  against a decoupled VREF) is cancelled by drawing the pair's VREF side at L = 0.52 against 0.5: the latch
-  trips 5 to 15 mV below VREF at the five corners, from 25 to 45 mV (benches/mlsa2_trip.sp; design notes, 38).
+  against a decoupled VREF) is reduced by drawing the pair's VREF side at L = 0.52 against 0.5 (design notes,
+  38). With ML2 floating at the strobe, as in the macro, the latch trips 10 to 19 mV below VREF at four corners
+  and 2 mV above it at fs_hot with all 17 latches firing, and 12 to 24 mV below it with nine firing
+  (benches/mlsa2_trip.sp, `make mlsa2-trip`, run build/trip_sw/run, extracted mlsa2; design notes, 55).
 - The compare-only view (`spice/tcam_core_cmp.spice`, `spice/tcam_array_cmp.spice`) has
   the whole search path and a fixed table tied to the rails, without the write path;
   search_delay, wake and margin use it, because every kit MOS costs ~0.7 MB and a share

@@ -19,7 +19,7 @@ results table names the run of each figure and its source.
 | MATCH15..0 | out | MATCH[w] = 1 when word w matches; each bit changes when its word's second-segment latch, fired at the strobe, has decided (a word cut in the first segment reads 0 from the strobe on), and holds until the next search's strobe |
 | VALID | out | high once the dummy word's own latch, fired at the same strobe, has decided and two stages more: after every MATCH bit of this search; low from the next CLK rise |
 | IBIAS | analog in | bias current sunk from the macro's PMOS diode, 4 uA nominal, 3.2 to 4.8 uA (+/-20 %); the search delay is specified at 3.2 uA, the wake-up at both ends |
-| VREF | analog in | second-segment reference, 0.2 V (design notes, 35); decoupled by 1.5 pF inside; each word's latch trips 5 to 15 mV below it (below) |
+| VREF | analog in | second-segment reference, 0.2 V (design notes, 35); decoupled by 1.5 pF inside; each word's latch trips from ~24 mV below it to ~2 mV above it, by corner and by how many words survive segment 1 (below) |
 | PD | in | power-down; changes only at a CLK fall |
 
 ## Functions
@@ -59,18 +59,29 @@ measured from the moving searchline, so a later key shortens it):
 
 ## Second-segment latch trip (benches/mlsa2_trip.sp, extracted mlsa2, nominal)
 
-Nine latches fire on one VREF (0.2 V) with ML2 held through 20 kOhm at VREF - 60 ... + 20 mV; the trip is the
-midpoint between the highest level read as a mismatch and the lowest read as a match, to the ladder's
-10 mV (runs build/signoff/trip_lb and trip_old of 2026-12-23; design notes, 38):
+Seventeen latches, each on its word's match lines, fire on one VREF (0.2 V through 2 kOhm on the 1.5 pF
+MIM). Each ML2 is set to VREF - 60 ... + 20 mV in 5 mV steps through a kit transmission gate that opens
+0.5 ns before the strobe, so ML2 floats at the decision as in the macro; the trip is the midpoint between the
+highest ML2 read as a mismatch and the lowest read as a match, both as the latches saw them 50 ps before the
+strobe, less VREF (`make mlsa2-trip`, run build/trip_sw/run of 2026-12-24, extracted mlsa2; design notes 55).
+With every latch firing (all 16 words and the dummy surviving segment 1, as in the margin bench) the ladder
+resolves 5 mV; with nine firing (every other latch cut in segment 1, `fire_odd = 0`) it resolves 10 mV:
 
-| input pair | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+| latches firing | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| MPA L 0.5, MPB L 0.52 (the design) | -15 mV | -15 | -15 | -15 | -5 |
-| both L 0.5 (before design notes 38) | -35 mV | -25 | -45 | -25 | -35 |
+| 17 (+/- 2.5 mV) | -13.5 mV | -17.3 | -10.0 | -19.3 | +2.1 |
+| 9 (+/- 5 mV) | -22.0 mV | -20.4 | -23.7 | -22.3 | -11.6 |
+
+The trip moves with the number of latches that fire together, likely because each tail's rise also kicks
+VREF through the pair's VREF-side gate, so that the more survivors, the higher VREF sits during the decision
+and the nearer the trip comes to it (VREF during the decision was not measured apart). A search with fewer survivors than nine was not run; the trend puts its trip further below
+VREF. The figures before design notes 55 (5 to 15 mV below VREF, both L 0.5: 25 to 45 below) came from ML2
+held through 20 kOhm, which drained part of the kick during the decision (design review of the third
+landing, F11); the design of design notes 38 was not rerun with both pair devices at L 0.5 on this bench.
 
 A word's single second-segment mismatch leaves ML2 at ~20 to 30 mV at the strobe and a match at 500 mV or
-more (margin bench), against a trip at ~190 mV; the pair's own mismatch (3 sigma ~30 mV) adds to the trip
-in each word and is what the margin samples judge.
+more (margin bench), against a trip at ~175 to 200 mV; the pair's own mismatch (3 sigma ~30 mV) adds to the
+trip in each word and is what the margin samples judge.
 
 ## Energy by block (transistors)
 

@@ -394,3 +394,24 @@ otherwise; each row's figures of record are the CI run's (README).
     (tools/sequencer_sim.py), and model_delay reads as before: 1.336 % at tt and 3.114 % at ss_cold (run
     build/signoff/model_chk of 2026-12-24, before the per-bit MATCH processes), 1.336 % at tt and 1.022 % at
     ff_hot (run build/signoff/model_chk2 of 2026-12-24, with them).
+
+
+## Sixth landing (2026-12-24): the datasheet from runs
+
+55. **The trip bench drained the kick it measured** (design review of the third landing, F11; corrects the
+    trip figures of entry 38, whose design stands). benches/mlsa2_trip.sp held each ML2 through 20 kOhm:
+    with ~25 fF on ML1 and ML2 that is a ~0.5 ns path to the ladder's level, so part of the tail's kick on
+    ML2 drained during the decision and the latch read as tripping nearer VREF than it does in the macro,
+    where ML2 floats at the strobe. Fix: each ML2 set through a kit transmission gate (nfet and pfet, W 0.42,
+    L 0.15) that opens 0.5 ns before the strobe; the switches' charge leaves ML2 5 to 9 mV below the ladder's
+    level, so the bench reads ML2 and VREF 50 ps before the strobe and takes the trip from the levels the
+    latches saw; seventeen latches on a 5 mV ladder, of which every other one can be left cut in segment 1
+    (`fire_odd = 0`: nine firing on 10 mV). `make mlsa2-trip` (run build/trip_sw/run of 2026-12-24, extracted
+    mlsa2, the pair of entry 38): with 17 firing the latch trips 13.5, 17.3, 10.0 and 19.3 mV below VREF at
+    tt, ss_cold, ff_hot and sf_cold and 2.1 mV above it at fs_hot (+/- 2.5 mV); with nine firing 22.0, 20.4,
+    23.7, 22.3 and 11.6 mV below (+/- 5 mV), where entry 38 read 15, 15, 15, 15 and 5 with nine held
+    through 20 kOhm. So the offset toward match is not cancelled but reduced, and it depends on how many
+    words survive segment 1 (fewer survivors, lower trip; fewer than nine not run). No decision changes: a
+    single second-segment mismatch leaves ML2 at ~20 to 30 mV at the strobe against a trip near 175 mV, and
+    the margin rows and the 300-sample record judge each word's latched decision with the pair's mismatch
+    on top. The design before entry 38 (both pair devices at L 0.5) was not rerun on this bench.

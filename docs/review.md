@@ -33,6 +33,6 @@ the README's table, with the run that made them.
 | F8 CI over its aim, memory-bound | KLU and gear; design notes 22 corrected; CI time in the README | measured |
 | F9 leaf schematics not drawn | every leaf drawn in xschem with wires (tcam_cell, tcam_cmp_cell, mlsa1, mlsa2, dummy_sense; then bias_mirror, clk_gate, strobe_gen, sl_driver, sl_replica, bl_driver, wl_driver, in_latch); tools/sch_draft.py removed; each redrawn leaf's netlist compared device by device with the one before (same devices, sizes and connections) and bias_wake, write_col rerun with the same figures | built |
 | F10 the model reads X on every MATCH in a chip's testbench | each vector tested alone (`^v === 1'bx`); a reader that Icarus 12 compiles; one process a MATCH bit (Verilator); the top `tenon_match` with the macro's pins; a parameter file for each corner; `user_bench` (tests/logic/user_tb.sv compiled alone and with one more module, in Icarus 13 and 12 and Verilator 5, five parameter files: 30 runs, 0 failed checks; design notes 45) | built |
-| F11 the trip bench bleeds off the kick it measures | not mended yet: benches/mlsa2_trip.sp still holds ML2 through 20 kOhm | open |
+| F11 the trip bench bleeds off the kick it measures | benches/mlsa2_trip.sp sets each ML2 through a kit transmission gate that opens 0.5 ns before the strobe (ML2 floats at the decision) and takes the trip from the levels the latches saw; 17 latches on a 5 mV ladder, or nine (`fire_odd = 0`) on 10 mV; `make mlsa2-trip` at the five corners (run build/trip_sw/run, extracted mlsa2): 17 firing, -13.5, -17.3, -10.0, -19.3 and +2.1 mV against VREF at tt, ss_cold, ff_hot, sf_cold, fs_hot; nine firing, -22.0, -20.4, -23.7, -22.3, -11.6 mV (design notes 55) | mended |
 | F12 the datasheet does not let a chip team integrate | pins, the top module, the parameter files and how to select them now in the datasheet ("Using the model in a chip's testbench"); clock to MATCH and VALID, maximum clock, set-up and hold of every input, IBIAS compliance and VREF range not measured yet | in part |
 | F13 energy 1.2 pJ over, 0.9 pJ of it the drawing | the compact redraw and the front-end cuts not made yet; `energy` stays in signoff/pending | open |
