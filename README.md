@@ -145,7 +145,7 @@ ranges allow beyond the locked five, docs/crossings.md).
 - tenon_match's top is the sequencer around tcam_core (architecture, section 2): SLEEP in, READY out, PD
   driven. It adds one pin the architecture did not list, RST_N (asynchronous, active low), so that the
   sequencer starts known (the reset test counts every X or Z output after reset). N_WAKE = 1 cycle: the
-  first request is taken 37.5 ns after the release, against a worst measured wake of 17.3 ns.
+  first request is taken 37.5 ns after the release, against a worst measured wake of 17.54 ns (the wake row above).
 - A chip integrates the model through the top module `tenon_match` (`model/tenon_match_top.sv`: the
   sequencer around `tcam_core_model`, with the macro's pins VDD, VSS, IBIAS, VREF, CLK, RST_N, SLEEP, WE,
   SEARCH, WADDR, WD, WX, KEY, KMASK, MATCH, VALID, READY), the corner chosen by a parameter file
