@@ -5,6 +5,8 @@
 * line 0 moves); 4: -> cut again. delay = VALID or MATCH0 (whichever is later) minus the first moving line.
 * A delay counts only on right outputs: where word 0's MATCH or VALID is wrong at the end of a measured
 * cycle, the outputs were not valid within that 25 ns cycle, and delay_ns is printed as 25 (a lower bound).
+* For the datasheet (no row): clk_match_ns, CLK pin's rise to MATCH0's move (its rise in cycle 2, its fall in
+* cycle 3), and clk_valid_ns, CLK pin's rise to VALID's rise (cycles 2, 3, 4), each the latest, all at 50 %.
 .include $ROOT/spice/tcam_word_cmp.spice
 .include $ROOT/spice/tcam_dummy_word.spice
 .include $ROOT/spice/tcam_array_cmp.spice
@@ -81,7 +83,7 @@ clvalid valid 0 10f
 
 * ---- measure (cycle k starts at 20 + 25 k ns)
 .tran 0.5n 145n
-.save v(vdd) v(valid) v(match0) v(xcore.sl15) v(xcore.sl0)
+.save v(vdd) v(clk) v(valid) v(match0) v(xcore.sl15) v(xcore.sl0)
 .control
 set num_threads=1
 run
@@ -114,8 +116,18 @@ else
   let d4 = va4 - sl4
   let d23 = (d2 + d3 + abs(d2 - d3)) / 2
   let delay_ns = (d23 + d4 + abs(d23 - d4)) / 2 * 1e9
-  let clk_to_valid_ns = (va2 - 70n) * 1e9
-  print delay_ns clk_to_valid_ns
+  meas tran c2 when v(clk)=$&half rise=1 from=69.5n to=71n
+  meas tran c3 when v(clk)=$&half rise=1 from=94.5n to=96n
+  meas tran c4 when v(clk)=$&half rise=1 from=119.5n to=121n
+  let cm2 = m2 - c2
+  let cm3 = m3 - c3
+  let clk_match_ns = (cm2 + cm3 + abs(cm2 - cm3)) / 2 * 1e9
+  let cv2 = va2 - c2
+  let cv3 = va3 - c3
+  let cv4 = va4 - c4
+  let cv23 = (cv2 + cv3 + abs(cv2 - cv3)) / 2
+  let clk_valid_ns = (cv23 + cv4 + abs(cv23 - cv4)) / 2 * 1e9
+  print delay_ns clk_match_ns clk_valid_ns
 end
 .endc
 .end
