@@ -12,8 +12,9 @@
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 .include $ROOT/benches/margin.stim
-* VREF from the chip's reference, 0.2 V through 2 kOhm
-vref vref_s 0 0.2
+* VREF from the chip's reference, 0.2 V through 2 kOhm (vref_v: other levels for the datasheet's VREF range)
+.param vref_v=0.2
+vref vref_s 0 {vref_v}
 rref vref_s vref 2k
 
 * ---- the macro
