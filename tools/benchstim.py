@@ -44,8 +44,14 @@ def search(key, kmask=P.Z):
     return dict(kind="search", key=key, kmask=kmask)
 
 
-def bias(pd, falls, ibias_ua):
-    """The bench's bias current: a reference gated with PD into the generator's NMOS mirror."""
+def bias(pd, falls, ibias_ua, gate_in_deck=False):
+    """The bench's bias current: a reference gated with PD into the generator's NMOS mirror (or gated by
+    the deck's own ibias_on source, for a bench that moves the bias apart from PD)."""
+    if gate_in_deck:
+        return (f".param ibias={ibias_ua:g}u\n"
+                f"* bias: the chip's generator sinks ibias from the IBIAS pin through an NMOS mirror; the deck\n"
+                f"* gates the reference with its own source ibias_on (the share of ibias) and drives PD\n"
+                f"Bref 0 nref I = {{ibias}} * v(ibias_on)\n" + SINK)
     pts, prev = [f"0 {0 if pd[0] else 1}"], pd[0]
     for a, b in zip(falls, pd):
         if b != prev:
@@ -57,7 +63,7 @@ def bias(pd, falls, ibias_ua):
             f"Bref 0 nref I = {{ibias}} * v(ibias_on)\nVbon ibias_on 0 PWL({' '.join(pts)})\n" + SINK)
 
 
-def stim(name, cyc, pd=None, setup_ns=None, note="", ibias_ua=IBIAS_UA):
+def stim(name, cyc, pd=None, setup_ns=None, note="", ibias_ua=IBIAS_UA, gate_in_deck=False):
     """Stimulus text: CLK, every input net, PD and the gated bias current."""
     n = len(cyc)
     t = [P.T0_NS + P.PERIOD_NS * k for k in range(n)]
@@ -76,10 +82,12 @@ def stim(name, cyc, pd=None, setup_ns=None, note="", ibias_ua=IBIAS_UA):
     for net, v in val.items():
         if net != "pd":
             out.append(P.pwl(net, v, late if net.startswith(("key", "kmask")) else starts))
-    # PD takes cycle k's level at the CLK fall before cycle k+1 (cycle 0's from t = 1 ns)
+    # PD takes cycle k's level at the CLK fall before cycle k+1 (cycle 0's from t = 1 ns); a bench that moves
+    # PD and the bias apart drives PD and the bias gate from its deck
     pdv = [pd[0]] + pd[:-1]
-    out.append(P.pwl("pd", pdv, falls))
-    out.append(bias(pdv, falls, ibias_ua))
+    if not gate_in_deck:
+        out.append(P.pwl("pd", pdv, falls))
+    out.append(bias(pdv, falls, ibias_ua, gate_in_deck))
     return "".join(out)
 
 
@@ -118,13 +126,17 @@ BENCHES = {
                     cyc=[IDLE] + [dict(kind="write", addr=a, word=w) for a, w in enumerate(P.TABLE)]
                     + [IDLE] * 10 + [search(k, m) for k, m, _ in P.SEARCHES[:4]],
                     pd=[0] * 16 + [1] * 8 + [0] * 7),
+    # pd_out: a search, five cycles without a request, then a search every cycle; the deck drives PD (by
+    # default from the CLK fall of the search to the fall of cycle 5) and the bias gate, and moves VREF
+    "pd_out": dict(table=CMP_TABLE, cyc=[search(K0), IDLE, IDLE, IDLE, IDLE, IDLE] + [search(K1), search(K0)] * 3,
+                   gate_in_deck=True),
 }
 
 
 def main():
     for name, b in BENCHES.items():
         (OUT / f"{name}.stim").write_text(stim(name, b["cyc"], b.get("pd"), b.get("setup_ns"), b.get("note", ""),
-                                               b.get("ibias_ua", IBIAS_UA)))
+                                               b.get("ibias_ua", IBIAS_UA), b.get("gate_in_deck", False)))
         (OUT / f"{name}.expect").write_text(expect(name, b["table"], b["cyc"]))
 
 
