@@ -2,7 +2,8 @@
 #   make            netlists of every leaf schematic into build/spice, and the drawn cells (make layout)
 #   make demo       the typical search pattern, its table and match vectors
 #   make check      the whole check (what CI runs)
-#   make energy-breakdown, make lead-300, make crossings, make plots, make setup-sweep, make mlsa2-trip, make model-streams,
+#   make energy-breakdown, make lead-300, make crossings, make plots, make setup-sweep, make input-sweep,
+#   make clock-sweep, make out-times, make mlsa2-trip, make vref-range, make pd-outputs, make model-streams,
 #   make model-params: longer records outside CI (below)
 #   make user-bench  a chip's own testbench of the top tenon_match in Icarus 13, Icarus 12 and Verilator 5
 SHELL := /bin/bash
@@ -143,6 +144,17 @@ setup-sweep: all
 	signoff sim build/setup/tenon_match.toml $$(cat build/setup.benches) --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
 	  --at vdd=1.62 -j $(JOBS) --out build/setup/run || true
 
+# CLK to MATCH and CLK to VALID (the search_delay bench's clk_match_ns and clk_valid_ns, no row), outside CI: the
+# five corners at 1.62 V (as the delay row), and tt, ff_hot and fs_hot at their own supply.
+OUTT_OUT ?= build/outtimes
+.PHONY: out-times
+out-times: all
+	signoff sim signoff/tenon_match.toml search_delay --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.62 \
+	  -j $(JOBS) --out $(OUTT_OUT)/v1p62
+	signoff sim signoff/tenon_match.toml search_delay --corner tt --at vdd=1.8 -j $(JOBS) --out $(OUTT_OUT)/tt_v1p8
+	signoff sim signoff/tenon_match.toml search_delay --corner ff_hot,fs_hot --at vdd=1.98 -j $(JOBS) \
+	  --out $(OUTT_OUT)/fast_v1p98
+
 # Where the second-segment latch trips against VREF (benches/mlsa2_trip.sp, no row), outside CI: the five
 # corners, with all seventeen latches firing (fire_odd = 1) and with nine (fire_odd = 0).
 TRIP_OUT ?= build/trip_sw/run
@@ -150,6 +162,66 @@ TRIP_OUT ?= build/trip_sw/run
 mlsa2-trip: all
 	signoff sim signoff/tenon_match.toml mlsa2_trip --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at fire_odd=1,0 \
 	  -j $(JOBS) --out $(TRIP_OUT)
+
+# The VREF range (datasheet): the margin bench with VREF at other levels (vref_v), at ss_cold and ff_hot, a few
+# mismatch samples each, outside CI; a level at which a latched decision goes wrong shows in margin.errors.
+VREF_LEVELS ?= 0.12,0.15,0.25,0.3
+VREF_SAMPLES ?= 3
+VREF_OUT ?= build/vref/run
+.PHONY: vref-range
+vref-range: all
+	signoff sim signoff/tenon_match.toml margin --corner ss_cold,ff_hot --at vref_v=$(VREF_LEVELS) \
+	  --samples $(VREF_SAMPLES) -j $(JOBS) --out $(VREF_OUT) || true
+	test -s $(VREF_OUT)/spec/table.md
+
+# The outputs in power-down and the order of PD, the bias current and VREF around it (benches/pd_out.sp,
+# compare-only core, no row), outside CI. The bench needs a [[bench]] entry, which signoff/ must not carry:
+# a copy of the configuration with the entry added is written into build/pd/ (as energy-breakdown does).
+# Runs: the five corners as the bench stands (PD from the CLK fall of a search); IBIAS at both ends of its
+# range; the bias back 50 ns after the release (t_bias_on); PD from the fall of cycle 1 with the bias cut
+# 10.5 ns before it (early = 1); VREF at 0 and at 1.8 V in power-down.
+PD_OUT ?= build/pd/run
+PD_CONF := build/pd/tenon_match.toml
+.PHONY: pd-outputs
+pd-outputs: all
+	@mkdir -p build/pd
+	{ cat signoff/tenon_match.toml; printf '%s\n' '' '# added by make pd-outputs' '[[bench]]' 'name = "pd_out"' \
+	  'deck = "benches/pd_out.sp"' 'post = "python3 tools/match_post.py pd_out"' 'minutes = 30'; } > $(PD_CONF)
+	signoff sim $(PD_CONF) pd_out --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j $(JOBS) --out $(PD_OUT)/nominal || true
+	signoff sim $(PD_CONF) pd_out --corner ss_cold,sf_cold,ff_hot,fs_hot --at ibias=3.2e-6,4.8e-6 -j $(JOBS) --out $(PD_OUT)/ibias || true
+	signoff sim $(PD_CONF) pd_out --corner ss_cold,ff_hot --at t_bias_on=207.5e-9 -j $(JOBS) --out $(PD_OUT)/bias_late || true
+	signoff sim $(PD_CONF) pd_out --corner ss_cold,ff_hot --at early=1 -j $(JOBS) --out $(PD_OUT)/bias_early || true
+	signoff sim $(PD_CONF) pd_out --corner ss_cold,ff_hot --at vref_pd=0,1.8 -j $(JOBS) --out $(PD_OUT)/vref_pd || true
+	for d in nominal ibias bias_late bias_early vref_pd; do test -s $(PD_OUT)/$$d/spec/table.md || exit 1; done
+
+# The shortest CLK period (50 % high) at which searches are still right (outside CI): the search_delay bench
+# with every cycle moved to each period, at 1.62 V (tools/clock_sweep.tcl writes the copies and the
+# configuration into build/clock/); each run's post counts the search cycles with all 16 MATCH bits and
+# VALID right (right_cases of cases). Writes are not in this bench: the compare-only core has no write path.
+CLOCK_PERIODS ?= 25 20 16 14 12 10
+CLOCK_CORNERS ?= tt,ss_cold,ff_hot,sf_cold,fs_hot
+CLOCK_OUT ?= build/clock/run
+.PHONY: clock-sweep
+clock-sweep: all
+	tclsh tools/clock_sweep.tcl write build/clock $(CLOCK_PERIODS) > build/clock.benches
+	signoff sim build/clock/tenon_match.toml $$(cat build/clock.benches) --corner $(CLOCK_CORNERS) --at vdd=1.62 \
+	  -j $(JOBS) --out $(CLOCK_OUT) || true
+	test -s $(CLOCK_OUT)/spec/table.md
+
+# Set-up and hold of SEARCH (search_delay bench) and of WE, WADDR, WD and WX (write_col bench) to the CLK rise,
+# at 1.62 V, outside CI: tools/input_sweep.tcl writes, for each D, copies with the inputs changed D ns after
+# their CLK rise (hold D, set-up 25 - D; the benches' own is 0.2) and a configuration into build/inputs/.
+# A search copy's post counts right search cycles (right_cases of cases); a write copy prints write_errors
+# and hold_errors.
+INPUT_DS ?= 0.2 0.1 0 -0.1 -0.2 24.5 24.8 24.9 25
+INPUT_CORNERS ?= tt,ss_cold,ff_hot,sf_cold,fs_hot
+INPUT_OUT ?= build/inputs/run
+.PHONY: input-sweep
+input-sweep: all
+	tclsh tools/input_sweep.tcl write build/inputs $(INPUT_DS) > build/inputs.benches
+	signoff sim build/inputs/tenon_match.toml $$(cat build/inputs.benches) --corner $(INPUT_CORNERS) --at vdd=1.62 \
+	  -j $(JOBS) --out $(INPUT_OUT) || true
+	test -s $(INPUT_OUT)/spec/table.md
 
 # The crossings of the ranges, once, outside CI (specification, "The check"): each block's shortest bench at
 # corners the locked five do not hold. A copy of the configuration with these corners added is written to
