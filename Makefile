@@ -213,7 +213,7 @@ clock-sweep: all
 # their CLK rise (hold D, set-up 25 - D; the benches' own is 0.2) and a configuration into build/inputs/.
 # A search copy's post counts right search cycles (right_cases of cases); a write copy prints write_errors
 # and hold_errors.
-INPUT_DS ?= 0.2 0.1 0 -0.1 -0.2 24.5 24.8 24.9 25
+INPUT_DS ?= 0.2 0.1 0 -0.1 23 24 24.5 24.8 24.9 25
 INPUT_CORNERS ?= tt,ss_cold,ff_hot,sf_cold,fs_hot
 INPUT_OUT ?= build/inputs/run
 .PHONY: input-sweep

@@ -20,6 +20,9 @@
 # A missing input, a deck or stimulus not laid out as expected, or a period under 2 ns fails.
 
 set T0 20.0
+# the deck's delay measures, which a copy whose outputs move otherwise may leave empty: the post counts the
+# right cases, so those runs must still count
+set delay_may_fail "may_fail = \[\"sl2\", \"va2\", \"m2\", \"sl3\", \"va3\", \"m3\", \"sl4\", \"va4\", \"c2\", \"c3\", \"c4\"\]"
 set P0 25.0
 
 proc fail {msg} { puts stderr "clock_sweep: $msg"; exit 1 }
@@ -121,7 +124,8 @@ proc cmd_write {outdir periods} {
         spit [file join $outdir $name.sp] [write_deck $deck $p $name $outdir]
         spit [file join $outdir $name.expect] [write_expect $expect $p]
         append conf "\[\[bench\]\]\nname = \"$name\"\ndeck = \"$outdir/$name.sp\"\n"
-        append conf "post = \"tclsh tools/clock_sweep.tcl check $outdir/$name.expect $name\"\nminutes = 30\n\n"
+        append conf "post = \"tclsh tools/clock_sweep.tcl check $outdir/$name.expect $name\"\nminutes = 30\n"
+        append conf "$::delay_may_fail\n"
         lappend names $name
     }
     spit [file join $outdir tenon_match.toml] $conf
