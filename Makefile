@@ -212,8 +212,9 @@ clock-sweep: all
 # at 1.62 V, outside CI: tools/input_sweep.tcl writes, for each D, copies with the inputs changed D ns after
 # their CLK rise (hold D, set-up 25 - D; the benches' own is 0.2) and a configuration into build/inputs/.
 # A search copy's post counts right search cycles (right_cases of cases); a write copy prints write_errors
-# and hold_errors.
-INPUT_DS ?= 0.2 0.1 0 -0.1 23 24 24.5 24.8 24.9 25
+# and hold_errors. D = 25 is left out: it moves the whole pattern one cycle later, which the benches cannot
+# tell from a set-up of 0.
+INPUT_DS ?= 0.2 0.1 0 -0.1 23 24 24.5 24.8 24.9
 INPUT_CORNERS ?= tt,ss_cold,ff_hot,sf_cold,fs_hot
 INPUT_OUT ?= build/inputs/run
 .PHONY: input-sweep
