@@ -16,13 +16,11 @@
 # in the first 12.5 ns of a cycle (CLK's rise, the inputs 0.2 ns after it) keeps its time from the rise;
 # CLK's fall (12.5 and 12.6 ns) moves to half the new period; an event later in the cycle (KEY and KMASK
 # 0.5 ns before the next rise, a check 0.3 ns before it) keeps its time to the next rise. Times before the
-# first rise stay. The deck's measure windows move the same way; .tran's step does not.
+# first rise stay. The deck's check instants move the same way; .tran's step does not. The deck's own
+# decisions and delay measures are left out of a copy (the post counts right searches).
 # A missing input, a deck or stimulus not laid out as expected, or a period under 2 ns fails.
 
 set T0 20.0
-# the deck's delay measures, which a copy whose outputs move otherwise may leave empty: the post counts the
-# right cases, so those runs must still count
-set delay_may_fail "may_fail = \[\"sl2\", \"va2\", \"m2\", \"sl3\", \"va3\", \"m3\", \"sl4\", \"va4\", \"c2\", \"c3\", \"c4\"\]"
 set P0 25.0
 
 proc fail {msg} { puts stderr "clock_sweep: $msg"; exit 1 }
@@ -90,6 +88,12 @@ proc write_deck {text p name outdir} {
     # the measure windows and check instants of the .control block
     set a [string first "\n.control" $text]
     set text [string range $text 0 $a][move_all [string range $text [expr {$a + 1}] end] $p]
+    # the deck's decision check and delay measures go: a copy whose MATCH0 moves otherwise leaves a delay
+    # measure empty, which voids the run in ngspice; the post counts the right cases instead
+    if {![regexp -indices {\nif \(q2 < hi\)[^\n]*\n.*?\nend\n} $text span]} {
+        fail "benches/search_delay.sp: no `if (q2 < hi) ... end` block of decisions and delays"
+    }
+    set text "[string range $text 0 [lindex $span 0]]* (the decisions and delays are left out of this copy: its post counts right searches)\n[string range $text [expr {[lindex $span 1] + 1}] end]"
     set wr "set wr_singlescale\nset wr_vecnames\nwrdata $name.dat [join [lsort -dictionary $nets]]\n"
     set e [string first "\n.endc" $text]
     return "[string range $text 0 $e]$wr[string range $text [expr {$e + 1}] end]"
@@ -124,8 +128,7 @@ proc cmd_write {outdir periods} {
         spit [file join $outdir $name.sp] [write_deck $deck $p $name $outdir]
         spit [file join $outdir $name.expect] [write_expect $expect $p]
         append conf "\[\[bench\]\]\nname = \"$name\"\ndeck = \"$outdir/$name.sp\"\n"
-        append conf "post = \"tclsh tools/clock_sweep.tcl check $outdir/$name.expect $name\"\nminutes = 30\n"
-        append conf "$::delay_may_fail\n"
+        append conf "post = \"tclsh tools/clock_sweep.tcl check $outdir/$name.expect $name\"\nminutes = 30\n\n"
         lappend names $name
     }
     spit [file join $outdir tenon_match.toml] $conf

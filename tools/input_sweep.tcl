@@ -95,7 +95,7 @@ proc cmd_write_inputs {outdir ds} {
         spit [file join $outdir $s.expect] $expect
         spit [file join $outdir $w.sp] [write_deck_moved $wcol $d]
         append conf "\[\[bench\]\]\nname = \"$s\"\ndeck = \"$outdir/$s.sp\"\n"
-        append conf "post = \"tclsh tools/clock_sweep.tcl check $outdir/$s.expect $s\"\nminutes = 30\n$::delay_may_fail\n\n"
+        append conf "post = \"tclsh tools/clock_sweep.tcl check $outdir/$s.expect $s\"\nminutes = 30\n\n"
         append conf "\[\[bench\]\]\nname = \"$w\"\ndeck = \"$outdir/$w.sp\"\nmay_fail = \[\"twr\", \"twf\", \"tx\"\]\n\n"
         lappend names $s $w
     }

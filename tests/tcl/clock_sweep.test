@@ -59,13 +59,14 @@ test moved-3 {the deck's check instants and windows move, .tran's step does not,
         [string match "*wrdata clk_p12.dat *v(match15)*" $s] [expr {[string first "benches/search_delay.stim" $s] < 0}]
 } -result {{.tran 0.5n 80n} {meas tran q2 find v(valid) at=55.7n} 1 1}
 
-test conf-1 {each period's bench in the configuration has the check as its post and lets the delay measures fail} -body {
+test conf-1 {each period's bench has the check as its post, and the copy drops the deck's delays} -body {
     set d [scratch]
     runtool write $d 12
     set c [slurp [file join $d tenon_match.toml]]
+    set k [slurp [file join $d clk_p12.sp]]
     list [string match "*name = \"clk_p12\"*post = \"tclsh tools/clock_sweep.tcl check *clk_p12.expect clk_p12\"*" $c] \
-        [string match {*may_fail = \["sl2", "va2", "m2",*"c4"\]*} $c]
-} -result {1 1}
+        [string first "meas tran m2" $k] [string first "let delay_ns" $k] [string match "*wrdata clk_p12.dat*.endc*" $k]
+} -result {1 -1 -1 1}
 
 test period-1 {a period under 2 ns, or not a number, fails} -body {
     list [lindex [runtool write [scratch] 1.5] 0] [lindex [runtool write [scratch] fast] 0]
