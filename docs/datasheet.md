@@ -17,10 +17,10 @@ results table names the run of each figure and its source.
 | WE, WADDR3..0 | in | write enable and word address, latched at the CLK rise |
 | WD15..0, WX15..0 | in | write data; WX = 1 stores X, else WD |
 | MATCH15..0 | out | MATCH[w] = 1 when word w matches; each bit changes when its word's second-segment latch, fired at the strobe, has decided (a word cut in the first segment reads 0 from the strobe on), and holds until the next search's strobe |
-| VALID | out | high once the dummy word's own latch, fired at the same strobe, has decided and two stages more: after every MATCH bit of this search; low from the next CLK rise |
-| IBIAS | analog in | bias current sunk from the macro's PMOS diode, 4 uA nominal, 3.2 to 4.8 uA (+/-20 %); the search delay is specified at 3.2 uA, the wake-up at both ends |
+| VALID | out | high once the dummy word's own latch, fired at the same strobe, has decided and two stages more: after every MATCH bit of this search; low from the next CLK rise that reaches the core (in power-down CLK is stopped inside and VALID keeps its level) |
+| IBIAS | analog in | bias current sunk from the macro's PMOS diode, 4 uA nominal, 3.2 to 4.8 uA (+/-20 %); the search delay is specified at 3.2 uA, the wake-up at both ends. The pin sits at the diode's gate, 0.30 V (sf_cold, 4.8 uA) to 0.96 V (ff_hot, 3.2 uA) over the corners and the range measured: the chip's sink must hold its current down to 0.3 V (below, "Power-down and the analog pins") |
 | VREF | analog in | second-segment reference, 0.2 V (design notes, 35); decoupled by 1.5 pF inside; each word's latch trips from ~24 mV below it to ~2 mV above it, by corner and by how many words survive segment 1 (below) |
-| PD | in | power-down; changes only at a CLK fall |
+| PD | in | power-down; changes only at a CLK fall; IBIAS may be cut before PD rises and must be back by PD's fall (below) |
 
 ## Functions
 
@@ -31,7 +31,7 @@ results table names the run of each figure and its source.
 | masked search | SEARCH = 1 with KMASK[b] = 1 for the bits to ignore | both searchlines of a masked bit stay low, so no cell of that bit can pull its match line: the bit matches in every word (the pattern's masked searches, function rows) |
 | write and search in one cycle | WE = 1, SEARCH = 1 | the write is done; the search is not evaluated: VALID stays low, MATCH holds |
 | idle | WE = 0, SEARCH = 0 | nothing moves but the input latches; MATCH holds, VALID falls at the CLK rise |
-| power-down | PD = 1 at a CLK fall (bias current gated off by the chip) | CLK stopped inside, match lines and searchlines clamped to VSS, wordlines low, VBP at VDD, IBIAS cut; the table is kept |
+| power-down | PD = 1 at a CLK fall (bias current gated off by the chip) | CLK stopped inside, match lines and searchlines clamped to VSS, wordlines low, VBP at VDD, IBIAS cut; the table is kept. MATCH holds the last search's vector and VALID its level: high through power-down when PD rose at the fall of a search cycle, low when a cycle without a search came between (pd_out bench, below); through the sequencer READY is low, and neither is to be read |
 | wake | PD = 0 at a CLK fall, bias current back | the bias servo settles VBP in ~5 to 13 ns (bias_wake, schematic); at 40 MHz searches are correct from the first cycle after release (wake bench; wake row 15.27 to 17.54 ns from the release to that search's strobe, CI run of 2026-12-24). That first CLK rise comes half a cycle, 12.5 ns, after the release, and the fitted bias wake at ss_cold is 12.4 ns (model/params_ss_cold.txt, `wake_ns`), just under it: the claim holds at 40 MHz only, not with a shorter low phase. Through the sequencer the first request is taken 1.5 cycles after the release (READY, N_WAKE = 1) |
 
 Encoding per cell: stored 1 = (A, B) = (1, 0), 0 = (0, 1), X = (0, 0). Bits 15..10
@@ -42,9 +42,25 @@ form the first segment, 9..0 the second.
 | parameter | value | how it was characterised |
 |---|---|---|
 | KEY, KMASK set-up to the CLK rise | 0.5 ns specified; 0.1 ns passes at every corner at 1.62 V, 0 ns fails at ss_cold | `make setup-sweep` (run build/setup/run of 2026-12-24, extracted sense path, VREF 0.2 V, the pair of design notes 38): the search_delay bench with the key presented 0.3, 0.2, 0.1, 0 and -0.1 ns before each CLK rise (50 % to 50 %, 100 ps edges through 200 ohm) at the five corners; word 0's MATCH and VALID checked at the end of three searches (a wrong one prints the bench's 25 ns lower bound, "fails" below). -0.1 ns fails at every corner |
-| SEARCH, WE, WADDR, WD, WX set-up | 0.2 ns after the previous rise, 24.8 ns before this one, as presented | every bench presents them so; not swept |
-| hold of every input after the CLK rise | 0.2 ns, as presented | every bench changes its inputs 0.2 ns after the rise and passes at every corner; not swept |
+| KEY, KMASK hold after the CLK rise | 0.2 ns, as presented | every bench changes the key 0.2 ns after the rise or later and passes at every corner; not swept |
+| SEARCH set-up and hold to the CLK rise | set-up 0.5 ns: passes at ff_hot and sf_cold; 0.2 ns passes at ss_cold and sf_cold and fails at ff_hot, where that search read all 16 words matching with VALID high (design notes 59); 0 ns fails at ss_cold and ff_hot; hold 0 ns (0.1, 0 and -0.1 ns pass at ss_cold and ff_hot) | `make input-sweep` (runs build/inputs/run and build/inputs3/run of 2026-12-24, extracted sense path, 1.62 V, ss_cold and ff_hot, set-up 0.2 and 0.5 ns also at sf_cold): the search_delay bench with SEARCH rising D ns after the CLK rise before the first search (set-up 25 - D) and falling D ns after the last search's rise (hold D); every MATCH bit and VALID of its four searches checked (right cases of 4) |
+| WE, WADDR, WD, WX set-up and hold to the CLK rise | set-up 2 ns: passes at ss_cold, sf_cold and ff_hot; 1 ns fails at ss_cold and sf_cold (the write after a cycle without one, WE's set-up), 0.5 ns at ss_cold, sf_cold and ff_hot; hold 0.1 ns: passes at ss_cold and ff_hot, 0 ns fails at ff_hot (a word not addressed was written), -0.1 ns at both | `make input-sweep` (runs build/inputs/run and build/inputs2/run of 2026-12-24, 1.62 V, ss_cold and ff_hot, set-up 0.5 to 2 ns also at sf_cold; schematic: the write path has no drawn cell): the write_col bench (one column, its write periphery driven by the core's own clk_gate and in_latch; nine writes, the 16 words' final contents checked) with every change of WE, WADDR, WD and WX moved to D ns after its CLK rise |
+| CLK to MATCH, CLK to VALID | see below | `make out-times` (runs build/outtimes/v1p62, tt_v1p8 and fast_v1p98 of 2026-12-24, extracted sense path, IBIAS 3.2 uA): the search_delay bench's clk_match_ns and clk_valid_ns, from the CLK pin's rise (50 %) to MATCH0's move (its rise in a full match, its fall in a single mismatch) and to VALID's rise, the later of its searches |
+| shortest CLK period (50 % high) | 14 ns (71 MHz) at 1.62 V: at ss_cold 14 ns right (4 of 4 searches), 13 ns 1 of 4, 12 ns 0 of 4 (every MATCH vector right but VALID low: design notes 58); sf_cold right at 13 and 14; tt right at 12, 0 of 4 at 10. Searches only (the compare-only core has no write path; the write inputs' 2 ns set-up and the write's 0.17 to 0.28 ns after the wordline fit in a 7 ns phase, not run) | `make clock-sweep` (runs build/clock/run of 2026-12-24: 10 to 20 ns at ss_cold and tt; build/clock/run2: 13 and 14 ns at ss_cold and sf_cold; extracted sense path, 1.62 V, IBIAS 3.2 uA): the search_delay bench with every cycle moved to the period (CLK's rise and the inputs 0.2 ns after it kept, CLK's fall at half the period, the key 0.5 ns before the next rise); every MATCH bit and VALID of its four searches checked |
 | search delay, searchline edge to MATCH and VALID | see the README's table | at 1.62 V, every corner, IBIAS 3.2 uA |
+
+CLK to MATCH and CLK to VALID (ns; IBIAS 3.2 uA, each output into a kit inverter and 10 fF):
+
+| supply | | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| 1.62 V | CLK to MATCH | 5.11 | 6.61 | 4.11 | 5.78 | 5.20 |
+| 1.62 V | CLK to VALID | 5.56 | 7.21 | 4.48 | 6.31 | 5.59 |
+| the corner's own (1.8 V tt, 1.98 V ff_hot and fs_hot) | CLK to MATCH | 4.23 | (1.62 V) | 3.24 | (1.62 V) | 4.05 |
+| the corner's own | CLK to VALID | 4.54 | (1.62 V) | 3.46 | (1.62 V) | 4.27 |
+
+VALID comes 0.2 to 0.6 ns after MATCH (VALID follows every MATCH bit by design): a chip may take MATCH at VALID's rise. Writes have no output; a
+write is done within the high phase (write_col: wordline pulse with the high phase, the slowest cell flips
+0.17 to 0.28 ns after the wordline's rise at sf_cold, ff_hot and ss_cold, 1.62 V; run build/inputs2/run).
 
 The set-up sweep's delays (ns, 1.62 V, VREF 0.2 V, run build/setup/run of 2026-12-24; the delay row's figure is
 measured from the moving searchline, so a later key shortens it):
@@ -56,6 +72,59 @@ measured from the moving searchline, so a later key shortens it):
 | 0.1 ns | 5.29 | 6.87 | 4.29 | 6.02 | 5.29 |
 | 0 ns | 5.16 | fails | 4.18 | 5.90 | 5.21 |
 | -0.1 ns | fails | fails | fails | fails | fails |
+
+## Power-down and the analog pins (benches/pd_out.sp, `make pd-outputs`, extracted sense path)
+
+The pd_out bench (compare-only core, CLK running at 40 MHz throughout, IBIAS 4 uA unless said) searches
+(word 0 full match, MATCH = 0x2499), powers down, releases PD at a CLK fall and searches in every cycle from
+the next CLK rise, 12.5 ns after the release; every MATCH bit and VALID of every search is checked (runs
+build/pd/run/nominal, ibias, ibias2, bias_late, bias_early and vref_pd of 2026-12-24; sf_cold at 4.8 uA only in ibias2, fs_hot and sf_cold at 3.2 uA not run):
+
+| case | corners | what the outputs did | searches after the release |
+|---|---|---|---|
+| PD from the CLK fall of the search (as the sequencer may), bias and PD together | all five | MATCH held 0x2499 and VALID stayed high through power-down (CLK is stopped inside) | all right from the first, 12.5 ns after the release |
+| PD one cycle after the search (a cycle without a request between), the bias cut 10.5 ns before PD rose | ss_cold, ff_hot | MATCH held 0x2499; VALID fell at the idle cycle's CLK rise and stayed low | all right from the first |
+| the bias back 50 ns after PD's release | ss_cold, ff_hot | as the first case | the two searches before the bias had been back 12.5 ns were wrong: at ss_cold with VALID low, at ff_hot the first with VALID high and one MATCH bit wrong; right from the third |
+| VREF at 0 V, or at 1.8 V, from PD's rise to its fall, back to 0.2 V with the release | ss_cold, ff_hot | as the first case | all right from the first |
+
+So: in power-down MATCH keeps the last search's vector and VALID its level; a chip reads neither while
+READY is low. IBIAS may be cut before PD rises (no request meanwhile) and must be back no later than PD's
+fall: the wake counts from the later of the two, and a search asked before it may read wrong with VALID
+high. VREF may sit anywhere from 0 to 1.8 V in power-down if it is back at 0.2 V at the release (the 2 kOhm
+of the bench's source into the 1.5 pF inside settle in ~3 ns). Standby current with VREF away from 0.2 V
+was not measured (the standby bench is the whole core).
+
+The IBIAS pin (the PMOS diode's gate) while the bias flows, in V:
+
+| IBIAS | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| 3.2 uA | | 0.383 | 0.959 | | |
+| 4.0 uA | 0.645 | 0.357 | 0.928 | 0.322 | 0.947 |
+| 4.8 uA | | 0.334 | 0.901 | 0.299 | |
+
+The chip's current sink must therefore keep its current with its output as low as 0.30 V (its compliance);
+the bench's sink, two kit NMOS at L = 1, W = 2, does. Every search in these runs was right.
+
+## VREF range (margin bench, `make vref-range`, extracted sense path)
+
+The margin bench (compare-only core, all 17 amplifiers firing on VREF, every word's latched decision in a full
+match and in a single second-segment mismatch of word 0) with VREF at other levels, three mismatch samples
+each at ss_cold and ff_hot (run build/vref/run of 2026-12-24; 0.2 V is the margin row's, 30 samples):
+
+| VREF | ss_cold: ML2 full match / single mismatch at the strobe (mV) | ff_hot | wrong latched bits |
+|---|---|---|---|
+| 0.12 V | 547 to 621 / 7 to 11 | 517 to 597 / 19 to 33 | 0 (of 96 a corner: 16 words, 2 searches, 3 samples) |
+| 0.15 V | 548 to 621 / 5 to 8 | 516 to 594 / 18 to 27 | 0 |
+| 0.2 V (margin row, CI run of 2026-12-24, 30 samples) | margin 543 to 674 | margin 492 to 647 | 0 |
+| 0.25 V | 561 to 627 / 2 to 4 | 517 to 597 / 14 to 20 | 0 |
+| 0.3 V | 549 to 630 / 0.2 to 1.2 | 516 to 597 / 13 to 16 | 0 |
+
+The rows hold from 0.12 to 0.3 V in these few samples. The room that matters is below VREF: a single
+mismatch leaves ML2 at up to ~33 mV against a trip 10 to 24 mV below VREF (the trip bench, below), plus the
+pair's mismatch (3 sigma ~30 mV); at 0.1 V one of 30 samples at ff_hot latched a mismatch as a match
+(design notes, 35). Specified: 0.2 V; held in these runs from 0.15 to 0.3 V with ~100 mV or more to spare on
+both sides; 0.12 V passed three samples only. Above, a full match leaves ML2 at 516 mV or more, so VREF up
+to ~0.3 V keeps more than 200 mV to it.
 
 ## Second-segment latch trip (benches/mlsa2_trip.sp, extracted mlsa2, nominal)
 

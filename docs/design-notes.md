@@ -415,3 +415,46 @@ otherwise; each row's figures of record are the CI run's (README).
     single second-segment mismatch leaves ML2 at ~20 to 30 mV at the strobe against a trip near 175 mV, and
     the margin rows and the 300-sample record judge each word's latched decision with the pair's mismatch
     on top. The design before entry 38 (both pair devices at L 0.5) was not rerun on this bench.
+56. **A search asked before the bias is back reads wrong, at ff_hot with VALID high.** (pd_out bench, 1.62 to
+    1.98 V, runs build/pd/run/bias_late of 2026-12-24, extracted sense path) With the bench's bias current
+    back 50 ns after PD's release, the two searches before it had been back 12.5 ns were wrong: at ss_cold
+    VALID stayed low and MATCH held the old vector, but at ff_hot the first read 0x0400 for 0x0402 with VALID
+    high. Cause, not traced in the waveforms: the release kick and the servo start from PD's fall, and
+    without IBIAS the diode's VBP, and with it the race's charge current, are undefined. The sequencer
+    cannot see IBIAS, so it is a rule of use, not a mend: the datasheet asks IBIAS back no later than PD's
+    fall (the wake counts from the later of the two). Cutting IBIAS 10.5 ns before PD rises, in a cycle
+    without a request, is harmless (runs build/pd/run/bias_early: every later search right).
+57. **VALID holds through power-down on transistors; the model drops it.** (pd_out bench, all five corners,
+    runs build/pd/run/nominal) With PD rising at the CLK fall of a search, as the sequencer may, CLK is
+    stopped inside and VALID stays high through power-down, MATCH holding the vector; with a cycle without a
+    request between, VALID falls at that cycle's rise and stays low. The model (model/tenon_match.sv) clears
+    VALID at every rise of its CLK pin, in power-down too, so in the top tenon_match a chip sees VALID fall in
+    sleep where the macro keeps it. Not mended here: READY is low in sleep and the datasheet says to read
+    neither MATCH nor VALID then; the model is to follow the transistors.
+58. **The shortest clock is set by VALID, not by MATCH.** (search_delay with every cycle moved to another
+    period, `make clock-sweep`, 1.62 V, runs build/clock/run and run2 of 2026-12-24) At a 12 ns period
+    (6 ns high) at ss_cold, and at 10 ns at tt, every MATCH vector was right but VALID was low at every
+    cycle's end; likely the CLK fall resets the timing chain before the dummy's capture drives VALID (not
+    traced in the waveforms; CLK to
+    VALID 7.2 ns at ss_cold, 5.6 at tt). At 14 ns (7 ns high) VALID rose 7.23 ns after CLK, just after the
+    fall, and every search was right; at 13 ns one of the four. sf_cold was right at 13 and 14 ns. So the
+    high phase must about cover CLK to VALID; the datasheet gives 14 ns at 1.62 V (searches only).
+59. **A late SEARCH reads every word as matching, with VALID high, at ff_hot.** (`make input-sweep`, search_delay
+    with SEARCH moved, 1.62 V, runs build/inputs/run of 2026-12-24, extracted sense path) With SEARCH
+    rising 0.2 or 0.1 ns before the CLK rise of the first search (after a cycle without one), ss_cold searched
+    right, but at ff_hot that search read all 16 MATCH bits high with VALID high, where none matches; at 0 ns
+    both corners failed (ss_cold with VALID low). Every later search of the run was right. Cause, not traced
+    in the waveforms: likely the key latches, which open in the low phase only when a search is asked, had
+    not passed the key to the searchlines, so no word's stack pulled its match line. The benches present
+    SEARCH 24.8 ns before the rise. At 0.5 ns ff_hot and sf_cold searched right (run build/inputs3/run),
+    which the datasheet gives. Hold: SEARCH falling 0.1 ns before the rise still searched.
+60. **Write inputs need about 2 ns of set-up at the slow corners.** (`make input-sweep`, write_col with every
+    change of WE, WADDR, WD and WX moved, 1.62 V, runs build/inputs/run and build/inputs2/run of 2026-12-24,
+    schematic) Inputs changed 0.5 ns before the CLK rise left word 4 unwritten at ss_cold and sf_cold
+    (the second write of a run of writes) and word 0 at ff_hot; at 1 ns only the write that follows a cycle
+    without one (WE rising late) failed, at ss_cold and sf_cold; at 2 ns every write was right at ss_cold,
+    sf_cold and ff_hot. Hold: changed 0.1 ns after the rise, right at both corners; at 0 ns ff_hot wrote a word not
+    addressed. Cause, not traced: the address and WE pass an input latch and clk_gate before WCLK, and the
+    data a latch in bl_driver, each closed one gate from CLK; every bench so far presented them 24.8 ns
+    before the rise, so the set-up was never seen. The datasheet gives 2 ns; a shorter set-up needs the
+    write front end looked at (a front-end block; not changed here).
