@@ -150,8 +150,11 @@ Severity: **high**, a wrong search or write result or a missed limit;
    * - F11
      - the trip bench bleeds off the kick it measures (ML2 held through 20 kOhm)
      - medium
-     - not mended yet
-     - open
+     - each ML2 set through a kit transmission gate that opens 0.5 ns before the strobe, so it floats at
+       the decision; the trip taken from the levels the latches saw (design notes 55)
+     - ``make mlsa2-trip`` at the five corners (run build/trip_sw/run, extracted mlsa2): with 17 latches
+       firing -13.5, -17.3, -10.0, -19.3, +2.1 mV against VREF at tt, ss_cold, ff_hot, sf_cold, fs_hot;
+       with nine, -22.0, -20.4, -23.7, -22.3, -11.6 mV
    * - F12
      - the datasheet does not let a chip team integrate the macro
      - medium
