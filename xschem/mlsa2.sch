@@ -94,8 +94,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 -540 0 1 {name=MPB W=2 L=0.52 nf=1 mult=1 mo
 T {pair, VREF side: as MPA but L = 0.52, a few % weaker:
 it cancels the latch's offset toward match (the tail's
 kick on a floating ML2 against a decoupled VREF, and the
-drawn latch): it trips 5 to 15 mV below VREF at the
-five corners, 25 to 45 mV below at L = 0.5 (mlsa2_trip)} 1230 -510 0 0 0.2 0.2 {}
+drawn latch): with ML2 floating it trips 10 to 24 mV
+below VREF at four corners and 12 mV below to 2 mV above
+at fs_hot, 9 or 17 latches firing (mlsa2_trip); 25 to 45
+mV below at L = 0.5 with ML2 held through 20 kOhm} 1230 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 -400 0 1 {name=MXA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {latch, cross-coupled PMOS: 0.84 for a quick regeneration (0.64 was 0.2 ns slower at ss_cold)} 810 -366 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 -400 0 0 {name=MXB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
