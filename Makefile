@@ -68,7 +68,9 @@ demo: netlists
 	signoff sim signoff/tenon_match.toml search_pattern --corner tt
 	$(PYTHON) tools/pattern.py --show
 
-# Energy per search of each block group, measured on transistors: the whole core at tt (~15 minutes,
+# Energy per search of each group of the energy budget (architecture, section 4: sl_driver, clk_gate,
+# strobe_gen with its control nets, sl_replica, in_latch and the write path, the 16 words' mlsa1, their
+# mlsa2, the dummy word, bias), measured on transistors: the whole core at tt (~15 minutes,
 # ~5 GB; not part of check). benches/energy_breakdown.sp runs the search pattern on a copy of the core
 # whose block groups each have their own supply port (tools/mkcore.py --split, into build/energy/).
 # The bench needs a [[bench]] entry, which signoff/ must not carry (CI runs every configuration there):

@@ -10,13 +10,19 @@
 
 * ---- stimulus: supply, clock and inputs (200 ohm, 100 ps edges; tools/pattern.py), bias and reference
 vdd vdd 0 {vdd}
-* each block group from vdd through its own 0 V source (a current probe; its current reads negative while
-* it feeds the group, as vdd's does): searchlines, sense path, timing and clocks, bias, write path and cells
+* each block group of the energy budget (architecture, section 4) from vdd through its own 0 V source (a
+* current probe; its current reads negative while it feeds the group, as vdd's does): searchlines and key/mask
+* latches, clk_gate, strobe_gen with its control nets, sl_replica, in_latch and the write path with the cells'
+* storage, the 16 words' mlsa1, their mlsa2, the dummy word (dummy_sense and its mlsa2), bias
 vsl vdd_sl vdd 0
-vsense vdd_sense vdd 0
-vtim vdd_tim vdd 0
-vbias vdd_bias vdd 0
+vcg vdd_clk vdd 0
+vstb vdd_stb vdd 0
+vrep vdd_rep vdd 0
 vwr vdd_wr vdd 0
+vml1 vdd_ml1 vdd 0
+vml2 vdd_ml2 vdd 0
+vdum vdd_dum vdd 0
+vbias vdd_bias vdd 0
 vload vload 0 {vdd}
 .include $ROOT/benches/search_pattern.stim
 * bias: the chip's generator sinks 4 uA (nominal) from the IBIAS pin through an NMOS mirror (kit devices,
@@ -29,7 +35,7 @@ vref vref_s 0 0.2
 rref vref_s vref 2k
 
 * ---- the macro
-xcore vdd_sl vdd_sense vdd_tim vdd_bias vdd_wr 0 clk search we waddr3 waddr2 waddr1 waddr0 wd15 wd14 wd13
+xcore vdd_sl vdd_clk vdd_stb vdd_rep vdd_wr vdd_ml1 vdd_ml2 vdd_dum vdd_bias 0 clk search we waddr3 waddr2 waddr1 waddr0 wd15 wd14 wd13
 + wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 wx15 wx14 wx13 wx12 wx11 wx10 wx9 wx8 wx7 wx6 wx5 wx4
 + wx3 wx2 wx1 wx0 key15 key14 key13 key12 key11 key10 key9 key8 key7 key6 key5 key4 key3 key2 key1 key0
 + kmask15 kmask14 kmask13 kmask12 kmask11 kmask10 kmask9 kmask8 kmask7 kmask6 kmask5 kmask4 kmask3 kmask2
@@ -91,12 +97,12 @@ clvalid valid 0 10f
 
 * ---- measure (VALID and MATCH too, so that tools/check_match.py can compare the run with search_pattern's)
 .tran 2n 1270n
-.save v(vdd) i(vdd) i(vsl) i(vsense) i(vtim) i(vbias) i(vwr) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
+.save v(vdd) i(vdd) i(vsl) i(vcg) i(vstb) i(vrep) i(vwr) i(vml1) i(vml2) i(vdum) i(vbias) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata energy_breakdown.dat v(vdd) i(vdd) i(vsl) i(vsense) i(vtim) i(vbias) i(vwr) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
+wrdata energy_breakdown.dat v(vdd) i(vdd) i(vsl) i(vcg) i(vstb) i(vrep) i(vwr) i(vml1) i(vml2) i(vdum) i(vbias) v(valid) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 .endc
 .end

@@ -1,5 +1,6 @@
 """tools/mkcore.py's one-word view: the lumped gate loads of the 15 absent words, a known answer for one
-lump, and the table of sense-path gates held against the leaves' netlists (build/spice, made by `make`)."""
+lump, and the table of sense-path gates held against the leaves' netlists (build/spice, made by `make`); the
+split-supply copy's groups."""
 import re
 import sys
 from collections import defaultdict
@@ -91,3 +92,31 @@ def test_one_word_view():
     for ln in text.splitlines():
         if ln.startswith("xldsl"):
             assert " nf=15 " in ln
+
+
+def test_split_puts_each_leaf_on_its_budget_group(tmp_path):
+    """The split-supply copy (energy_breakdown bench): every leaf's supply pin on its energy-budget group, the
+    dummy word's mlsa2 on the dummy's group and the words' on mlsa2's, the core's ports the nine groups in
+    order, and no VDD left anywhere."""
+    groups = mkcore.write_split(str(tmp_path))
+    assert groups["tcam_core"] == list(mkcore.SUPPLY_GROUPS)
+    assert groups["tcam_dummy_word"] == ["VDD_DUM"]
+    assert groups["tcam_word"] == ["VDD_WR", "VDD_ML1", "VDD_ML2"]
+    want = {"sl_driver": "VDD_SL", "clk_gate": "VDD_CLK", "strobe_gen": "VDD_STB", "sl_replica": "VDD_REP",
+            "in_latch": "VDD_WR", "bl_driver": "VDD_WR", "wl_driver": "VDD_WR", "tcam_cell": "VDD_WR",
+            "mlsa1": "VDD_ML1", "dummy_sense": "VDD_DUM", "bias_mirror": "VDD_BIAS"}
+    seen = set()
+    for f in sorted(tmp_path.glob("*_split.spice")):
+        level = f.name[:-len("_split.spice")]
+        for ln in f.read_text().splitlines():
+            p = ln.split()
+            assert "VDD" not in p, (f.name, ln)
+            if not p or p[0][0] not in "xX" or p[-1] not in want and p[-1] != "mlsa2":
+                continue
+            cell = p[-1]
+            seen.add(cell)
+            if cell == "mlsa2":
+                assert p[1] == ("VDD_DUM" if level == "tcam_dummy_word" else "VDD_ML2"), (f.name, ln)
+            else:
+                assert p[1] == want[cell], (f.name, ln)
+    assert seen == set(want) | {"mlsa2"}

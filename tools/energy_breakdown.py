@@ -7,12 +7,17 @@
 
 The bench runs the search_pattern bench's stimulus on a copy of the whole core whose block groups each
 have their own supply port (tools/mkcore.py --split), each fed from the one supply vdd through its own
-0 V source:
-    sl     vsl     sl_driver x16: the key path, the searchlines and the cells' compare gates on them
-    sense  vsense  mlsa1 and mlsa2 of every word, the dummy's dummy_sense and mlsa2: match lines, latches
-    tim    vtim    strobe_gen, sl_replica, clk_gate, in_latch x6
-    bias   vbias   bias_mirror, with the current it sinks into IBIAS
-    wr     vwr     bl_driver x16, wl_driver x16 and the cells' storage supply
+0 V source. The groups are the energy budget's (architecture, section 4); a net's switching is paid by the
+group that drives it:
+    sl        vsl    sl_driver x16: key and mask latches, the searchlines and the cells' compare gates on them
+    clk_gate  vcg    clk_gate: the clocks, KG and KGB to the 32 key and mask latches
+    strobe    vstb   strobe_gen with its control nets to the 17 sense paths (RUN, MLRST, CHGB, STROBE)
+    replica   vrep   sl_replica: the replica searchline and EVAL
+    write     vwr    in_latch x6 and the write path: bl_driver x16, wl_driver x16, the cells' storage supply
+    mlsa1     vml1   the 16 words' mlsa1: their charge sources, match lines ML1 and MLSO
+    mlsa2     vml2   the 16 words' mlsa2: sharing into ML2, the second-segment latches and MATCH capture
+    dummy     vdum   the dummy word: dummy_sense and its mlsa2 (its cells have no supply pin)
+    bias      vbias  bias_mirror, with the current it sinks into IBIAS
 
 Measured as tools/energy.py measures the supply, with its readers, windows and trapezoid: for each
 `search` row of the .expect file, E_g = integral over the cycle of v(vdd) * (-i(v_g)) dt (ngspice's
@@ -41,7 +46,8 @@ import energy
 import pattern
 from energy import InputError
 
-GROUPS = (("sl", "vsl"), ("sense", "vsense"), ("tim", "vtim"), ("bias", "vbias"), ("wr", "vwr"))
+GROUPS = (("sl", "vsl"), ("clk_gate", "vcg"), ("strobe", "vstb"), ("replica", "vrep"), ("write", "vwr"),
+          ("mlsa1", "vml1"), ("mlsa2", "vml2"), ("dummy", "vdum"), ("bias", "vbias"))
 # parts of a cycle from its CLK rise, in ns; None: the cycle's end
 PARTS_NS = ((0, 1), (1, 3), (3, 6), (6, 12.5), (12.5, 14), (14, None))
 AGREE = 0.01          # groups' sum against the supply's figure, relative

@@ -12,8 +12,8 @@ segment 2 (ML2). Stored digit encoding (A, B): 1 = (1, 0), 0 = (0, 1), X = (0, 0
 
     mkcore.py              writes spice/*.spice
     mkcore.py --split DIR  writes DIR/tcam_{word,dummy_word,array,core}_split.spice: the whole core with each
-                           block group on its own supply port (VDD_SL, VDD_SENSE, VDD_TIM, VDD_BIAS, VDD_WR),
-                           for the energy_breakdown bench; build products, not committed
+                           block group of the energy budget (architecture, section 4) on its own supply port
+                           (SUPPLY_GROUPS below), for the energy_breakdown bench; build products, not committed
 """
 import os
 import sys
@@ -260,21 +260,30 @@ def core(cmp=False):
 
 
 # Split-supply view (energy_breakdown bench): each leaf's VDD pin goes to its group's supply net, so that
-# the bench can feed every group through its own 0 V source. Groups in port order; VSS stays common.
-SUPPLY_GROUPS = ("VDD_SL", "VDD_SENSE", "VDD_TIM", "VDD_BIAS", "VDD_WR")
+# the bench can feed every group through its own 0 V source. The groups are the energy budget's (architecture,
+# section 4), in port order; VSS stays common. A net's switching is paid by the group that drives it: the
+# control nets to the 17 sense paths by strobe_gen, KG and KGB by clk_gate, the searchlines by sl_driver.
+SUPPLY_GROUPS = ("VDD_SL", "VDD_CLK", "VDD_STB", "VDD_REP", "VDD_WR", "VDD_ML1", "VDD_ML2", "VDD_DUM",
+                 "VDD_BIAS")
 SUPPLY_OF = {
-    "sl_driver": "VDD_SL",                                                     # the key path, 16 searchlines
-    "mlsa1": "VDD_SENSE", "mlsa2": "VDD_SENSE", "dummy_sense": "VDD_SENSE",    # words' and dummy's sense
-    "strobe_gen": "VDD_TIM", "sl_replica": "VDD_TIM", "clk_gate": "VDD_TIM", "in_latch": "VDD_TIM",
+    "sl_driver": "VDD_SL",                          # key and mask latches, the 16 searchline pairs
+    "clk_gate": "VDD_CLK",                          # the clocks, KG and KGB to the key latches
+    "strobe_gen": "VDD_STB",                        # timing and the control nets (RUN, MLRST, CHGB, STROBE)
+    "sl_replica": "VDD_REP",                        # the replica searchline and EVAL
+    "in_latch": "VDD_WR", "bl_driver": "VDD_WR",    # input latches and the write path:
+    "wl_driver": "VDD_WR", "tcam_cell": "VDD_WR",   # wordlines, bitlines and the cells' storage supply
+    "mlsa1": "VDD_ML1",                             # the 16 words' first-segment sense
+    "mlsa2": "VDD_ML2",                             # the 16 words' second-segment sense
+    "dummy_sense": "VDD_DUM",                       # the dummy word (its mlsa2: SUPPLY_IN)
     "bias_mirror": "VDD_BIAS",
-    "bl_driver": "VDD_WR", "wl_driver": "VDD_WR", "tcam_cell": "VDD_WR",        # write path, cells' storage
 }
+SUPPLY_IN = {("tcam_dummy_word", "mlsa2"): "VDD_DUM"}   # (level, leaf): a group other than SUPPLY_OF's
 NO_SUPPLY = {"tcam_cmp_cell"}   # leaves without a VDD pin
 SPLIT_LEVELS = (("tcam_word", word), ("tcam_dummy_word", dummy_word), ("tcam_array", array), ("tcam_core", core))
 
 
 def split_supply(lines, level_groups):
-    """A level's lines with every VDD pin on its group's net: leaves per SUPPLY_OF, the levels below per
+    """A level's lines with every VDD pin on its group's net: leaves per SUPPLY_IN, then SUPPLY_OF, the levels below per
     level_groups (their group ports, in SUPPLY_GROUPS order). Levels are renamed NAME_split. Returns the
     lines and the groups this level uses. ValueError if a VDD is left that no rule places."""
     out, used, name = [], set(), None
@@ -290,7 +299,9 @@ def split_supply(lines, level_groups):
             out.append(f".ends {f[1]}_split")
         elif f[0][0] in "xX":
             cell, pins = f[-1], f[1:-1]
-            if cell in SUPPLY_OF:
+            if (name, cell) in SUPPLY_IN:
+                nets, cell_out = [SUPPLY_IN[name, cell]], cell
+            elif cell in SUPPLY_OF:
                 nets, cell_out = [SUPPLY_OF[cell]], cell
             elif cell in level_groups:
                 nets, cell_out = list(level_groups[cell]), f"{cell}_split"
