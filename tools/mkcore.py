@@ -246,7 +246,7 @@ def core(cmp=False):
     if not cmp:
         L += [f"xbd{j} VDD VSS WDG WCLK WD{j} WX{j} BLA{j} BLAB{j} BLB{j} BLBB{j} bl_driver" for j in range(B)]
     L += ["xrep VDD VSS CLKS PDB REPSL EVAL sl_replica",
-          f"crepsl REPSL VSS {C_SL}f   $ replica searchline wire: as a real searchline",
+          f"crepsl REPSL VSS {C_SL / 2:g}f   $ replica searchline wire: half a real searchline's (sl_replica is a line at half scale)",
           "xsg VDD VSS VBP VREF CLKC EVAL STOP STOPB DML2 DQ RUN MLRST CHGB STROBE EVALB VALID strobe_gen",
           "xbias VDD VSS IBIAS VREF PD VBP bias_mirror",
           f"xarr {array_ports()} tcam_array".replace("VDD VSS WCLK PD", "VDD VSS WCLK PD", 1),

@@ -7,7 +7,7 @@ E {}
 T {sl_replica: a searchline that falls at every search's CLK rise through a driver like the real ones} -300 -660 0 0 0.3 0.3 {}
 T {(design review R4); the real lines have moved in the low phase before, so this is the worst case:} -300 -630 0 0 0.3 0.3 {}
 T {EVAL rises only once a cell-sized stack on its far end has turned off.} -300 -600 0 0 0.3 0.3 {}
-T {Left to right: clock inverter, NAND3 and driver as the real SL, the 16 compare-gate loads on REPSL, the far-end stack and the EVAL buffer.} -300 -560 0 0 0.3 0.3 {}
+T {Left to right: clock inverter, NAND3 and driver, the 8 compare-gate loads on REPSL (a real SL at half scale: half its drive and load), the far-end stack and the EVAL buffer.} -300 -560 0 0 0.3 0.3 {}
 T {cb reaches the far-end gates by name. NMOS bodies at VSS, PMOS bodies at VDD.} -300 -530 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -400 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 400 0 1 {name=p2 lab=VSS}
@@ -33,15 +33,15 @@ C {devices/lab_wire.sym} 160 -50 0 0 {name=l1 lab=cb}
 C {devices/lab_pin.sym} 300 100 0 0 {name=l2 lab=VDD}
 N 300 100 860 100 {lab=VDD}
 N 300 200 860 200 {lab=PDB}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MAPA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -200 0 0 {name=MAPB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=MAPC W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=MANA W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 880 100 0 0 {name=MANB W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 880 200 0 0 {name=MANC W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MAPA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -200 0 0 {name=MAPB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=MAPC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=MANA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 100 0 0 {name=MANB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 200 0 0 {name=MANC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {MANA, MANB, MANC, MAPA, MAPB, MAPC:
-as the SL NAND3, so the line falls
-through the same gate and driver} 930 250 0 0 0.2 0.2 {}
+the SL NAND3 at half width: it drives
+the half-width driver below} 930 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 900 100 0 1 {name=l4 lab=VSS}
 N 420 -400 420 -200 {lab=VDD}
@@ -61,9 +61,9 @@ C {devices/lab_wire.sym} 900 50 0 0 {name=l6 lab=A_x1}
 N 900 130 900 170 {lab=A_x2}
 C {devices/lab_wire.sym} 900 150 0 0 {name=l7 lab=A_x2}
 N 900 200 900 400 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MA1P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MA1N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {MA1N, MA1P: as the SL driver} 1240 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MA1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MA1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MA1N, MA1P: at half width for half a line (16 loads had 1.68/0.84)} 1240 -340 0 0 0.2 0.2 {}
 N 1220 -400 1220 -200 {lab=VDD}
 N 1220 100 1220 400 {lab=VSS}
 N 1220 -170 1220 70 {lab=REPSL}
@@ -71,7 +71,7 @@ N 1180 -200 1180 100 {lab=rn}
 N 1220 -50 1300 -50 {lab=REPSL}
 N 1300 -250 1300 200 {lab=REPSL}
 N 1300 200 3480 200 {lab=REPSL}
-T {MLD0 to MLD15: load: one compare gate of a cell, as on a real SL} 1400 130 0 0 0.2 0.2 {}
+T {MLD0 to MLD7: load: one compare gate of a cell; half a real SL's, for half its energy at the same slope} 1400 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 250 0 0 {name=MLD0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1380 200 1380 250 {lab=REPSL}
 N 1420 220 1420 400 {lab=VSS}
@@ -96,30 +96,6 @@ N 2140 220 2140 400 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 250 0 0 {name=MLD7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2220 200 2220 250 {lab=REPSL}
 N 2260 220 2260 400 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 250 0 0 {name=MLD8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2340 200 2340 250 {lab=REPSL}
-N 2380 220 2380 400 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 250 0 0 {name=MLD9 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2460 200 2460 250 {lab=REPSL}
-N 2500 220 2500 400 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 250 0 0 {name=MLD10 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2580 200 2580 250 {lab=REPSL}
-N 2620 220 2620 400 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2720 250 0 0 {name=MLD11 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2700 200 2700 250 {lab=REPSL}
-N 2740 220 2740 400 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2840 250 0 0 {name=MLD12 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2820 200 2820 250 {lab=REPSL}
-N 2860 220 2860 400 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2960 250 0 0 {name=MLD13 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2940 200 2940 250 {lab=REPSL}
-N 2980 220 2980 400 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3080 250 0 0 {name=MLD14 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 3060 200 3060 250 {lab=REPSL}
-N 3100 220 3100 400 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 250 0 0 {name=MLD15 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 3180 200 3180 250 {lab=REPSL}
-N 3220 220 3220 400 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=MST1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {MST1: far-end stack: a cell's,
 searchline side} 3630 190 0 0 0.2 0.2 {}
