@@ -119,15 +119,18 @@ N -100 1000 460 1000 {lab=K_f}
 C {devices/lab_pin.sym} -100 1100 0 0 {name=l24 lab=mb}
 N -100 1100 460 1100 {lab=mb}
 N -100 1200 460 1200 {lab=PDB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MAPA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 160 800 0 0 {name=MAPB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 320 800 0 0 {name=MAPC W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MAPA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 800 0 0 {name=MAPB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 800 0 0 {name=MAPC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1000 0 0 {name=MANA W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1100 0 0 {name=MANB W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1200 0 0 {name=MANC W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {MANA, MANB, MANC, MAPA, MAPB, MAPC:
 SL = KEY and not KMASK and not PD:
-0.84 series stack} 530 1250 0 0 0.2 0.2 {}
+0.84 series stack; the pull-ups at the
+minimum 0.42 (one alone lifts sln onto
+MA1's 1.9 um of gate; less gate on K_f,
+kb, mb and drain on sln per key change)} 530 1250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 1000 0 1 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 500 1100 0 1 {name=l26 lab=VSS}
 N 20 600 20 800 {lab=VDD}
@@ -164,14 +167,15 @@ C {devices/lab_pin.sym} 1600 1100 0 0 {name=l31 lab=mb}
 N 1600 1100 2160 1100 {lab=mb}
 C {devices/lab_pin.sym} 1600 1200 0 0 {name=l32 lab=PDB}
 N 1600 1200 2160 1200 {lab=PDB}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 800 0 0 {name=MBPA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 800 0 0 {name=MBPB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 800 0 0 {name=MBPC W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 800 0 0 {name=MBPA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 800 0 0 {name=MBPB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 800 0 0 {name=MBPC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 1000 0 0 {name=MBNA W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 1100 0 0 {name=MBNB W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 1200 0 0 {name=MBNC W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {MBNA, MBNB, MBNC, MBPA, MBPB, MBPC:
-SLB = not KEY and not KMASK and not PD} 2230 1250 0 0 0.2 0.2 {}
+SLB = not KEY and not KMASK and not PD;
+sized as the SL NAND3} 2230 1250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2200 1000 0 1 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 2200 1100 0 1 {name=l34 lab=VSS}
 N 1720 600 1720 800 {lab=VDD}
