@@ -229,15 +229,15 @@ C {devices/lab_wire.sym} 2540 1350 0 0 {name=l30 lab=Q_x}
 N 2540 1400 2540 1700 {lab=VSS}
 N 2700 1180 2700 1100 {lab=srb}
 N 2700 1100 2880 1100 {lab=srb}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 1000 0 0 {name=MGKPA W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 1100 0 0 {name=MGKPB W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 1000 0 0 {name=MGKPA W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 1100 0 0 {name=MGKPB W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 1400 0 0 {name=MGKNA W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 1400 0 0 {name=MGKNB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {MGKNA: KG pull-down on CLK: 1.5 um closes 32 latches (~90 fF)
 in ~0.1 ns (hold < 0.2 ns, design review R3)
 MGKNB: KG pull-down when no search is asked: not timing-critical
-MGKPA: KG pull-up, CLK leg: opens the latches in the low phase,
-~0.3 ns is ample
+MGKPA: KG pull-up, CLK leg: opens the latches in the low phase;
+1.5 um (~0.6 ns) is ample and puts half the drain on KG
 MGKPB: KG pull-up, search leg} 3060 860 0 0 0.2 0.2 {}
 N 2920 800 2920 1000 {lab=VDD}
 N 2920 1030 2920 1070 {lab=kgx}
@@ -253,9 +253,10 @@ N 2920 1400 2920 1700 {lab=VSS}
 N 3120 1400 3120 1700 {lab=VSS}
 N 3400 1250 3400 1550 {lab=KG}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 1100 0 0 {name=MKBP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 1400 0 0 {name=MKBN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1400 0 0 {name=MKBN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {MKBN: KGB = NOT KG for all 32 key and mask latches (PMOS input and NMOS feedback gates,
-~27 um and wire, ~50 fF): one driver in place of 16 local inverters
+~27 um and wire, ~50 fF): one driver in place of 16 local inverters; 0.5 um: KGB falls
+only as the latches open, in the low phase (less drain on KGB and gate on KG)
 MKBP: KGB driver, PMOS: rises ~60 ps after KG falls, so the latches' PMOS side closes
 close behind the NMOS side (hold, design review R3)} 3650 1440 0 0 0.2 0.2 {}
 N 3620 800 3620 1100 {lab=VDD}
