@@ -273,10 +273,13 @@ N 1420 1100 1620 1100 {lab=RUNW}
 N 1620 1100 1620 1170 {lab=RUNW}
 N 1620 1100 1880 1100 {lab=RUNW}
 C {devices/lab_wire.sym} 1750 1100 0 0 {name=l40 lab=RUNW}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 900 0 0 {name=MR1P W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 900 0 0 {name=MR1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1200 0 0 {name=MR1N W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {MR1N, MR1P: MLRST driver: 34 reset
-gates and 17 MLSO latches (~50 fF)} 1930 1235 0 0 0.2 0.2 {}
+gates and 17 MLSO latches (~50 fF);
+MR1N's fall starts the race: 1 um;
+MR1P's rise is the early reset, not
+timed: 0.84 (less drain on MLRST)} 1930 1235 0 0 0.2 0.2 {}
 N 1920 700 1920 900 {lab=VDD}
 N 1920 1200 1920 1500 {lab=VSS}
 N 1920 930 1920 1170 {lab=MLRST}
@@ -284,9 +287,10 @@ N 1880 900 1880 1200 {lab=RUNW}
 N 1920 1050 2180 1050 {lab=MLRST}
 N 2050 800 2050 1050 {lab=MLRST}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 900 0 0 {name=MR2P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1200 0 0 {name=MR2N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1200 0 0 {name=MR2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {MR2N, MR2P: RUN driver: 17
-precharge PMOS gates (~30 fF)} 2230 1235 0 0 0.2 0.2 {}
+precharge PMOS gates (~30 fF); MR2N's
+fall is the early reset, not timed: 0.42} 2230 1235 0 0 0.2 0.2 {}
 N 2220 700 2220 900 {lab=VDD}
 N 2220 1200 2220 1500 {lab=VSS}
 N 2220 930 2220 1170 {lab=RUN}
@@ -295,14 +299,16 @@ N 2220 1050 2400 1050 {lab=RUN}
 C {devices/lab_pin.sym} 2600 1100 0 0 {name=l41 lab=RUNW}
 N 2600 1100 3000 1100 {lab=RUNW}
 N 2600 1200 3000 1200 {lab=STOPB}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 900 0 0 {name=MCPA W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 900 0 0 {name=MCPA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2860 900 0 0 {name=MCPB W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3020 1100 0 0 {name=MCNA W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3020 1200 0 0 {name=MCNB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {MCNA: CHGB = NAND(RUNW, STOPB) drives the 17 charge
 switches (~17 um of gate and wire, ~45 fF) itself: 2 um,
 one stage after STOP's inverse
-MCNB, MCPA, MCPB: CHGB = NAND(RUNW, STOPB): 2 um} 3070 1250 0 0 0.2 0.2 {}
+MCNB, MCPB: CHGB = NAND(RUNW, STOPB): 2 um
+MCPA: 0.42: CHGB has risen on STOP before RUNW falls,
+so MCPA only holds it high between searches} 3070 1250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3040 1100 0 1 {name=l42 lab=VSS}
 N 2720 700 2720 900 {lab=VDD}
 N 2880 700 2880 900 {lab=VDD}
