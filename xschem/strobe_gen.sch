@@ -300,13 +300,15 @@ C {devices/lab_pin.sym} 2600 1100 0 0 {name=l41 lab=RUNW}
 N 2600 1100 3000 1100 {lab=RUNW}
 N 2600 1200 3000 1200 {lab=STOPB}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 900 0 0 {name=MCPA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2860 900 0 0 {name=MCPB W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 900 0 0 {name=MCPB W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3020 1100 0 0 {name=MCNA W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3020 1200 0 0 {name=MCNB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {MCNA: CHGB = NAND(RUNW, STOPB) drives the 17 charge
 switches (~17 um of gate and wire, ~45 fF) itself: 2 um,
 one stage after STOP's inverse
-MCNB, MCPB: CHGB = NAND(RUNW, STOPB): 2 um
+MCNB: CHGB = NAND(RUNW, STOPB): 2 um
+MCPB: 3 um: CHGB's rise on STOP ends the race; 3 um
+turns the 17 sources off sooner than 2 (4 no better)
 MCPA: 0.42: CHGB has risen on STOP before RUNW falls,
 so MCPA only holds it high between searches} 3070 1250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3040 1100 0 1 {name=l42 lab=VSS}
