@@ -274,10 +274,12 @@ N 1620 1100 1620 1170 {lab=RUNW}
 N 1620 1100 1880 1100 {lab=RUNW}
 C {devices/lab_wire.sym} 1750 1100 0 0 {name=l40 lab=RUNW}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 900 0 0 {name=MR1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1200 0 0 {name=MR1N W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1200 0 0 {name=MR1N W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {MR1N, MR1P: MLRST driver: 34 reset
 gates and 17 MLSO latches (~50 fF);
-MR1N's fall starts the race: 1 um;
+MR1N: 1.5 um: its fall releases ML1's
+reset with the sources' switch-on, not
+after it (less current into the reset);
 MR1P's rise is the early reset, not
 timed: 0.84 (less drain on MLRST)} 1930 1235 0 0 0.2 0.2 {}
 N 1920 700 1920 900 {lab=VDD}
