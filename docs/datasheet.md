@@ -41,20 +41,21 @@ form the first segment, 9..0 the second.
 
 | parameter | value | how it was characterised |
 |---|---|---|
-| KEY, KMASK set-up to the CLK rise | 0.5 ns specified; 0.1 ns passes at every corner at 1.62 V, 0 ns fails at ss_cold | `make setup-sweep` (run build/setup/run of 2026-12-24, extracted sense path, VREF 0.2 V, the pair of design notes 38): the search_delay bench with the key presented 0.3, 0.2, 0.1, 0 and -0.1 ns before each CLK rise (50 % to 50 %, 100 ps edges through 200 ohm) at the five corners; word 0's MATCH and VALID checked at the end of three searches (a wrong one prints the bench's 25 ns lower bound, "fails" below). -0.1 ns fails at every corner |
+| KEY, KMASK set-up to the CLK rise | 0.5 ns specified; 0.1 ns passes at every corner at 1.62 V, 0 ns fails at ss_cold | `make setup-sweep` (run build/setup/run of 2026-12-24, extracted sense path, VREF 0.2 V, the pair of design notes 38, the front-end and timing cuts): the search_delay bench with the key presented 0.3, 0.2, 0.1, 0 and -0.1 ns before each CLK rise (50 % to 50 %, 100 ps edges through 200 ohm) at the five corners; word 0's MATCH and VALID checked at the end of three searches (a wrong one prints the bench's 25 ns lower bound, "fails" below). -0.1 ns fails at every corner |
 | SEARCH, WE, WADDR, WD, WX set-up | 0.2 ns after the previous rise, 24.8 ns before this one, as presented | every bench presents them so; not swept |
 | hold of every input after the CLK rise | 0.2 ns, as presented | every bench changes its inputs 0.2 ns after the rise and passes at every corner; not swept |
 | search delay, searchline edge to MATCH and VALID | see the README's table | at 1.62 V, every corner, IBIAS 3.2 uA |
 
-The set-up sweep's delays (ns, 1.62 V, VREF 0.2 V, run build/setup/run of 2026-12-24; the delay row's figure is
+The set-up sweep's delays (ns, 1.62 V, VREF 0.2 V, run build/setup/run of 2026-12-24 on the design with the
+front-end and timing cuts, extracted sense path; the delay row's figure is
 measured from the moving searchline, so a later key shortens it):
 
 | set-up | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| 0.3 ns | 5.52 | 7.10 | 4.47 | 6.20 | 5.51 |
-| 0.2 ns | 5.43 | 7.02 | 4.39 | 6.14 | 5.41 |
-| 0.1 ns | 5.29 | 6.87 | 4.29 | 6.02 | 5.29 |
-| 0 ns | 5.16 | fails | 4.18 | 5.90 | 5.21 |
+| 0.3 ns | 5.44 | 6.97 | 4.42 | 6.22 | 5.47 |
+| 0.2 ns | 5.34 | 6.95 | 4.34 | 6.15 | 5.36 |
+| 0.1 ns | 5.23 | 6.80 | 4.24 | 6.05 | 5.26 |
+| 0 ns | 5.13 | fails | 4.13 | 5.94 | 5.17 |
 | -0.1 ns | fails | fails | fails | fails | fails |
 
 ## Second-segment latch trip (benches/mlsa2_trip.sp, extracted mlsa2, nominal)
@@ -74,10 +75,26 @@ in each word and is what the margin samples judge.
 
 ## Energy by block (transistors)
 
-`make energy-breakdown` (tt, schematic, before the second round of cuts; design notes
-28): sense path 2.15 pJ a search, timing and clocks 1.33, searchlines 0.76, bias 0.18
-(total 4.43). A search in which all 16 words survive the first segment costs 5.49 pJ,
-one in which 1 to 4 do 3.70: about 0.13 pJ for each surviving word.
+`make energy-breakdown` (whole macro, tt, the search pattern, sense path extracted, the other leaves
+schematics; run build/signoff/energy_bd of 2026-12-24, on the design before the front-end and timing cuts
+of the same day), pJ a search, by the groups of the energy budget (architecture, section 4), each on its own
+supply; the groups sum to the supply's 5.20 pJ:
+
+| group | mean of 32 searches | 13 searches with 16 survivors | 19 with 1 to 4 |
+|---|---|---|---|
+| searchlines and key/mask latches (sl_driver) | 0.626 | 0.627 | 0.625 |
+| clk_gate (KG, KGB, clocks) | 0.386 | 0.397 | 0.379 |
+| strobe_gen and its control nets | 0.987 | 0.996 | 0.981 |
+| sl_replica | 0.145 | 0.145 | 0.145 |
+| in_latch and the write path | 0.045 | 0.062 | 0.033 |
+| the 16 words' mlsa1 | 1.533 | 2.117 | 1.133 |
+| the 16 words' mlsa2 | 0.969 | 1.837 | 0.376 |
+| the dummy word (dummy_sense, its mlsa2) | 0.330 | 0.329 | 0.331 |
+| bias | 0.179 | 0.179 | 0.179 |
+| total | 5.200 | 6.688 | 4.182 |
+
+The words' mlsa1 and mlsa2 move with the number of words that survive the first segment (1.51 pJ with 1
+to 4 survivors, 3.95 with 16); the other groups read 2.67 and 2.74 pJ.
 
 ## The sleep-and-wake sequencer (tenon_match's top: rtl/sequencer.sv around tcam_core)
 
