@@ -244,12 +244,12 @@ include flow/sequencer.mk
 
 # The real-number model's long streams (datasheet curves): the model bench at tt, ss_cold and ff_hot, then
 # 10,000 searches on random tables and on a table with a common first segment, on the model at each corner.
-# Writes docs/model-streams.md, docs/model_energy.png and model/params_tt.txt (generated).
+# Writes docs/model-streams.md and docs/model_energy.png (generated; the parameter files are model-params').
 MODEL_OUT ?= build/signoff/model_streams
 .PHONY: model-streams
 model-streams: all
 	signoff sim signoff/tenon_match.toml model --corner tt,ss_cold,ff_hot -j 1 --out $(MODEL_OUT)
-	$(PYTHON) tools/model_streams.py --run "$(MODEL_OUT) of $$(date -u +%Y-%m-%d)" --default model/params_tt.txt \
+	$(PYTHON) tools/model_streams.py --run "$(MODEL_OUT) of $$(date -u +%Y-%m-%d)" \
 	  --params tt=$(MODEL_OUT)/spec/model/tt/params.txt \
 	  --params ss_cold=$(MODEL_OUT)/spec/model/ss_cold/params.txt \
 	  --params ff_hot=$(MODEL_OUT)/spec/model/ff_hot/params.txt
@@ -257,13 +257,13 @@ model-streams: all
 clean:
 	rm -rf build
 
-# The model's parameter file at every corner (model/params_CORNER.txt, generated; tt's also comes from
-# model-streams, with the same fit): the model bench at the four other corners, copied by a Tcl script.
+# The model's parameter file at every corner (model/params_CORNER.txt, generated): the model bench at the
+# five corners, copied by a Tcl script.
 PARAMS_OUT ?= build/signoff/model_params
 .PHONY: model-params
 model-params: all
-	signoff sim signoff/tenon_match.toml model --corner ss_cold,ff_hot,sf_cold,fs_hot -j 4 --out $(PARAMS_OUT)
-	tclsh tools/model_params.tcl $(PARAMS_OUT) "$(PARAMS_OUT) of $$(date -u +%Y-%m-%d)" ss_cold ff_hot sf_cold fs_hot
+	signoff sim signoff/tenon_match.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 4 --out $(PARAMS_OUT)
+	tclsh tools/model_params.tcl $(PARAMS_OUT) "$(PARAMS_OUT) of $$(date -u +%Y-%m-%d)" tt ss_cold ff_hot sf_cold fs_hot
 
 # A chip's own testbench of tenon_match in Icarus 13 and 12 and Verilator 5 (also a bench of the check).
 .PHONY: user-bench

@@ -74,8 +74,8 @@ Severity: **high**, a wrong search or write result or a missed limit;
      - clocked nets left out of the energy budget
      - high
      - key latches clocked only in search cycles; every clocked net budgeted
-     - ``energy`` (whole macro, search pattern); ``make energy-breakdown`` by block group. The row is
-       missed: it stays in ``signoff/pending`` with its figure and attempts
+     - ``energy`` (whole macro, search pattern); ``make energy-breakdown`` by the budget's groups. The row
+       is missed: it stays in ``signoff/pending`` with its figure and attempts
    * - R10
      - the CI budget did not add up
      - low
@@ -158,11 +158,17 @@ Severity: **high**, a wrong search or write result or a missed limit;
    * - F12
      - the datasheet does not let a chip team integrate the macro
      - medium
-     - pins, top module and parameter files in the datasheet; the timing, IBIAS and VREF items not measured
-       yet
-     - ``user_bench``; the rest open
+     - the top module, pins and a parameter file for each corner; clock to MATCH and VALID at five corners,
+       the shortest clock, set-up and hold of SEARCH and the write inputs, IBIAS's pin voltage and order with
+       PD, the VREF range, the outputs in power-down, each from a run in the datasheet (design notes 55 to
+       60)
+     - ``user_bench``; ``make out-times``, ``clock-sweep``, ``input-sweep``, ``pd-outputs``,
+       ``vref-range`` (outside CI, their runs named in the datasheet)
    * - F13
      - energy 1.2 pJ over, 0.9 pJ of it the drawing
      - high
-     - not made yet: the compact redraw and the front-end cuts
-     - ``energy``, in ``signoff/pending``
+     - the keeper split drawn (design notes 46) and six front-end and timing cuts (51): 5.20 -> 4.94 pJ;
+       mlsa2 in two rows and mlsa1's nets drawn tighter measured and not kept (47, 53); the row is still
+       missed (61)
+     - ``energy`` (in ``signoff/pending`` with its figure and attempts); ``make energy-breakdown`` by the
+       budget's nine groups (design notes 50)

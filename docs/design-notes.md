@@ -396,6 +396,108 @@ otherwise; each row's figures of record are the CI run's (README).
     ff_hot (run build/signoff/model_chk2 of 2026-12-24, with them).
 
 
+## Sixth landing (2026-12-24): energy by group, and the cuts
+
+Runs named build/h/... and build/cuts/... were made in working copies of the project on the commits that
+carry each change; the three sense cells extracted, every other leaf a schematic.
+
+46. **Energy, attempt 4: the keeper split, drawn** (mends the part of entry 37 that was not in its landing).
+    mlsa1's and dummy_sense's high keeper (W 0.42, L 2, gate MLSO or STOP) is now a short device on MLSO or
+    STOP (L 0.15) in series with an always-on one (L 1.85, gate at VSS) to VDD: as weak, with its gate
+    area off the latch's output. Drawn on one strip, SB | MKS | kp | MKL | VDD | MPRE | SB, MKL's gate on
+    li to VSS; both cells 0.28 um wider. On the compare-only core at tt (benches/model/search.sp through a
+    copy of the configuration; runs build/h/run_base and run_ks of 2026-12-24), the four search cycles read
+    3.697, 7.568, 6.067, 4.496 pJ before and 3.663, 7.365, 5.867, 4.426 after: -0.127 pJ a search cycle on
+    average (-2.3 %), STOP 44 ps sooner, the searches 0 to 40 ps shorter; search_delay at ss_cold, 1.62 V,
+    7.26 -> 7.20 ns (runs build/h/sd_base_ss, sd_ks_ss). sense_path: SIGNOFF PASS, ss_cold 533.9 to 677.2
+    mV, ff_hot 461.8 to 593.9 mV, 0 wrong latched bits (30 samples each). On the whole macro at tt, the
+    search pattern: 5.0757 pJ against 5.20 (run build/signoff/sp_ks of 2026-12-24).
+47. **Tried and not kept: mlsa2 in two rows** (design review of the third landing, F13, named the one
+    21.5 um row). Three foldings, each DRC and LVS clean: the pair under a mirrored second row holding
+    NAND, tail, latch and capture; and the capture in a second row over the latch with OA and OB going
+    straight up. The first shortened fire (3.50 -> 2.72 fF extracted) and lengthened pa (2.54 -> 3.04)
+    and cs: +0.017 pJ a search cycle (run build/h/run_new3). The second took 0.4 to 0.5 fF off OA and OB:
+    -0.02 pJ on the searches in which words survive (run build/h/run_foldD), and it moved the latch's trip
+    from 15 to 45 mV below VREF at tt (run build/h/trip_foldD_tt, ML2 held through 20 kOhm), because OA's
+    one-row track ran under pb's and coupled them 0.34 fF, which the VREF side's L = 0.52 had been set
+    against (entry 38). Cause of the small gain: mlsa2's drawn wiring costs 0.82 pJ on a search in which
+    every word survives (the same core with mlsa2 as its schematic, run build/h/run_ks_m2sch), but it is
+    spread over eight nets of 2 to 3.5 fF, mostly contacts, li and metal1 columns beside the rails; the
+    long metal2 runs are a small part of each, and pa's span is the A B B A pair's own (its drains 4.2 um
+    apart in any folding). Every two-row variant also raised the first search cycle by 0.07 to 0.1 pJ;
+    the cause was not found. Kept the one row; a cut needs each net drawn tighter, or a two-dimensional
+    common-centroid pair, and a trip retrim.
+48. **Two mirrored rows' rail ties clashed.** (mlsa2, first two-row cut) Mirrored about a shared 3.4 um
+    edge, the two rows' VDD ties broke li.3 and mcon.2 where taps or a dummy stripe met a tail contact.
+    Fix: mirrored about 3.5, a shared rail of 0.76 um. Also: Magic draws via2 as a 0.28 contact (via2.1a
+    and twice via2.4), not its 0.2 cut, and pads that meet only at a corner closer than 0.14 in both
+    directions are a met2.2 error.
+49. **The words' capture clear already has one STROBE device of each type.** (architecture, section 4,
+    lever for mlsa2) RSA = STROBE drives MQP2 and MQN2; a word puts 4 minimum gates on STROBE, not the
+    plan's 6. Sharing the fire NAND's STROBE NMOS with the clear would make it 3, but the dummy word's copy
+    of mlsa2 clears on MLRST and EVALB through the same devices: it would need a cell of its own, for ~15
+    fJ a search. Not done. Also tried and not kept: mlsa2's fire track moved off the VSS rail to run under
+    the pair (fire 3.50 -> 3.58 fF, pa +0.18 fF extracted).
+50. **The energy budget by group, measured.** (design review of the third landing, F13; architecture,
+    section 4) `make energy-breakdown` now splits the supply into the budget's nine groups
+    (tools/mkcore.py --split: sl_driver, clk_gate, strobe_gen with the control nets it drives,
+    sl_replica, in_latch and the write path, the words' mlsa1, their mlsa2, the dummy word with its
+    mlsa2, bias). Whole macro, tt, the search pattern, before the cuts of entries 46 and 51 (run
+    build/signoff/energy_bd of 2026-12-24): 5.20 pJ = searchlines and key latches 0.63, clk_gate 0.39,
+    strobe_gen 0.99, sl_replica 0.15, in_latch and write path 0.05, mlsa1 1.53, mlsa2 0.97, dummy 0.33,
+    bias 0.18; the groups sum to the supply's figure to 0.00 %. Only mlsa1 and mlsa2 move with the
+    survivors (1.51 pJ with 1 to 4, 3.95 with 16); the other groups read 2.67 to 2.74 pJ. A first run
+    stopped at once: the clk_gate group's source was named vclk, and ngspice's names are case-blind, so it
+    collided with the stimulus's Vclk ("device already exists"). Fix: vcg.
+51. **Energy, attempt 5: front-end and timing cuts, each measured.** (compare-only core, tt; runs
+    build/cuts/*) Judged on the mean of search cycles 2 to 4: cycle 1 starts from the operating point's
+    state and read 0.45 pJ apart between two runs of the same circuit, cycles 2 to 4 0.002 pJ. Kept, in
+    order: sl_replica at half scale (-0.024 pJ), sl_driver's NAND3 pull-ups at 0.42 (-0.040), the key
+    latches' clock opening edges at half width (-0.038), strobe_gen's untimed edges narrower (-0.018),
+    CHGB's rise on STOP through 3 um (-0.040), MLRST's fall through 1.5 um (-0.019, the race 18 ps
+    shorter): 6.044 -> 5.864 pJ, -3.0 %, the delay 0.03 to 0.07 ns shorter at every corner at 1.62 V
+    (ss_cold 7.26 -> 7.22 ns). Not kept: CHGB's pull-up at 4 um (+0.005), MLRST's pull-down at 2 um
+    (+0.026), STROBE's pull-down at 1.0 (-0.007, within repeatability), the K_f inverter at minimum
+    (-0.008, the searchline edge 26 ps later), CHGB's pull-down stack at 1.5 (+0.032), sl_driver's NAND3
+    stacks at 0.64 (+0.002). Rows on the cut design (before the keeper split): search_delay at 1.62 V at
+    all five corners (word 0's searches right at every corner with the half replica), the set-up sweep
+    (0.1 ns passes everywhere, 0 ns fails at ss_cold, as before), margin and sense_path at ss_cold and
+    ff_hot with 30 samples (worst 536.5 and 436.2 mV at ff_hot, 0 wrong bits; runs build/cuts/mg30,
+    sp30: sense_path's worst ~25 mV lower than before the cuts while the margin bench's rose, cause not
+    found), wake (at most 17.4 ns), bias_servo (63 degrees at worst). Not done: RUN and MLRST merged (a
+    change inside mlsa1), STROBE's load (its gates are in mlsa2, entry 49), a shorter race beyond MLRST's
+    fall (set by dummy_sense), KG and KGB's own load (the cheaper key-latch schemes ruled out on paper,
+    not simulated).
+52. **A split-supply compare-only core was not repeatable.** Putting the compare-only core's groups on 0 V
+    sources to attribute each cut stopped with "timestep too small" at 46.5 ns with the half replica
+    (run build/cuts/A_g; the single-supply bench ran), and moved cycle 1's energy by 0.45 pJ on the
+    unchanged design (run build/cuts/base_g). Cause not isolated; cycle 1 depends on the operating
+    point's latch states. Fix: the cuts were judged on the single-supply bench's cycles 2 to 4; the split
+    copy was not kept.
+
+53. **Tried and not kept: mlsa1's every-word nets drawn tighter.** (architecture, section 4, "16 words'
+    mlsa1: compact drawing") md (M1's drain) and ML1 carried 1.25 and 1.36 fF of extracted wiring: md's
+    3.4 um metal1 bar under the VDD rail, ML1's 3 um bar across M1 to N1's gate and back to the reset.
+    The M1 and switch strip mirrored (md | M1 | VDD | M1 | md | M1 | VDD | M1 | md | MSW | ML1) puts ML1's
+    end over the reset's drain and ML1 on one metal1 column; md's bar then moves to the strip's middle,
+    off the rail. Extracted: md 1.25 -> 1.00 fF, ML1 1.36 -> 0.93, CHGB 0.27 -> 0.40 (its pad moved clear
+    of ML1's column), the dummy's DML1 1.97 -> 1.87. Compare-only core at tt (runs build/r2/run_ks2,
+    run_a, run_b of 2026-12-24): 5.330 -> 5.343 pJ a search cycle (+0.012), STOP 15 ps sooner; with md's
+    bar left under the rail, 5.399. Cause: the wiring removed is worth ~4 fJ a search. md swings 0.73 V
+    (1.81 to 1.08 V, the switch dropping ~1 V onto a mismatching word's ML1), not the ~1.6 V assumed, and
+    ML1's wiring is paid only by the words that survive segment 1, as a mismatching word holds ML1 at
+    0.03 V; CHGB's added 0.13 fF swings fully. All of mlsa1's every-word wiring is worth ~0.12 pJ a
+    search; a redraw that keeps the devices does not reach it. Kept the drawing of entry 46.
+54. **The search bench resolves ~0.1 pJ a cycle, not its printed digits.** (benches/model/search.sp,
+    compare-only core, tt) Through signoff the bench repeats itself to the last digit (run build/r2/run_ks2
+    repeats build/h/run_ks), but the same deck run directly by ngspice with more vectors saved read cycle 1
+    at 3.710 against 3.835 pJ and the delays up to 0.1 ns apart (4.632 against 4.728 ns; runs
+    build/r2/diag and diag2 of 2026-12-24), and the first cycle moved 0.45 pJ between two bench variants of
+    one circuit (entry 52). Cause not found (the direct runs' options were not compared line by line with
+    signoff's). So a cut of a few tens of fJ (entry 51's smallest, entry 53) is not shown by one nominal
+    run; the keeper split (-0.127 pJ, entry 46) and the cuts judged on cycles 2 to 4 (which repeat to 0.002
+    pJ) stand above it, and the whole macro's pattern is the row's judge.
+
 ## Sixth landing (2026-12-24): the datasheet from runs
 
 55. **The trip bench drained the kick it measured** (design review of the third landing, F11; corrects the
@@ -458,3 +560,21 @@ otherwise; each row's figures of record are the CI run's (README).
     data a latch in bl_driver, each closed one gate from CLK; every bench so far presented them 24.8 ns
     before the rise, so the set-up was never seen. The datasheet gives 2 ns; a shorter set-up needs the
     write front end looked at (a front-end block; not changed here).
+
+## Sixth landing (2026-12-24): the energy row after the cuts
+
+61. **Energy after attempts 4 and 5: 4.94 pJ, still missed.** The whole macro on the search pattern at tt,
+    with the keeper split (entry 46) and the six front-end and timing cuts (entry 51), sense path
+    extracted, VREF 0.2 V: 4.9363 pJ a search, 0 wrong bits (run build/signoff/sp_cuts of 2026-12-24),
+    from 5.20 before this landing and 5.0757 with the keeper split alone (run build/signoff/sp_ks). The
+    row needs ~0.94 pJ more. What is left (entry 50's groups, measured before these cuts): the three sense
+    cells 2.83 pJ, of which the drawn wiring that could be reached with the devices kept is worth ~0.1 pJ
+    in mlsa1 (entry 53) and is spread over eight nets in mlsa2 (entry 47); strobe_gen and its control
+    nets 0.99, the searchlines and key latches 0.63, clk_gate 0.39, the bias 0.18 (fixed by IBIAS). The
+    plan's budget (architecture, section 4) assumed 0.33 pJ from the compact drawing and 0.85 pJ from the
+    front end and timing; measured, the drawing gave 0.13 (the keeper split) and the front end 0.18 on
+    the compare-only core. The row stays in signoff/pending with its figure and attempts; a new second
+    segment sense with a fraction of mlsa2's switched capacitance, or a key path clocked with less, would
+    be a new block, not a cut of these. Model parameter files regenerated on this design (`make
+    model-params`, runs build/signoff/model_params and model_params_tt of 2026-12-24: model_delay 0.94 to
+    3.14 % at the five corners); the 300-sample record on this design: see docs/lead-300.md's date.
