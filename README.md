@@ -38,9 +38,9 @@ Limits are the specification's ("tenon-match: specification", binding rows), loc
 (mlsa1, mlsa2, dummy_sense) extracted from its drawn layout and every other leaf a
 schematic with estimated wire loads; **schematic** means all leaves as schematics.
 
-**Which design these figures describe.** Every row comes from the CI run of 2026-12-24 on a clean clone of
-commit b5d3c80 with an empty HOME (`.ci/run`, `make check`; VREF 0.2 V, the second-segment latch's pair of
-design notes 38): `SIGNOFF PASS sense_path` and `SIGNOFF OPEN tenon_match` (energy the one open row).
+**Which design these figures describe.** Every row comes from the CI run of 2026-12-24 (evening) on a clean
+clone of commit 85efb7e with an empty HOME (`.ci/run`, `make check`; VREF 0.2 V, the second-segment latch's
+pair of design notes 38, the keeper split and the front-end and timing cuts of design notes 46 and 51): `SIGNOFF PASS sense_path` and `SIGNOFF OPEN tenon_match` (energy the one open row).
 Source: extracted sense path (mlsa1, mlsa2, dummy_sense), every other leaf a schematic, unless the row
 says otherwise.
 
@@ -48,20 +48,20 @@ says otherwise.
 |---|---|---|---|---|
 | 1 function_typical: write then the 32-search pattern, whole macro | 0 wrong bits | 0 | tt | met |
 | 1 function: the same pattern at every corner | 0 wrong bits | 0 at tt, ss_cold, ff_hot, sf_cold, fs_hot | all five | met |
-| 2 search_delay, searchline edge to outputs valid, 1.62 V, IBIAS 3.2 uA (low end) | <= 8 ns | tt 5.71, ss_cold 7.26, ff_hot 4.68, sf_cold 6.43, fs_hot 5.74 | all five | met |
-| 3 energy a search, the pattern at 40 MHz, whole macro | <= 4 pJ | 5.20 (4.31 with every leaf a schematic, run sp6_tt) | tt | **missed** (pending; three recorded attempts, design notes 28, 29, 37) |
-| stretch: energy | <= 2 pJ | 5.20 | tt | missed (gates nothing) |
-| 4 standby current, PD, bias gated off, 1.98 V, 85 C, with the sequencer's routed gates and CLK from a kit inverter | <= 10 uA | 8.31 | ff_hot | met |
+| 2 search_delay, searchline edge to outputs valid, 1.62 V, IBIAS 3.2 uA (low end) | <= 8 ns | tt 5.67, ss_cold 7.20, ff_hot 4.60, sf_cold 6.36, fs_hot 5.64 | all five | met |
+| 3 energy a search, the pattern at 40 MHz, whole macro | <= 4 pJ | 4.94 (5.20 before the keeper split and the cuts) | tt | **missed** (pending; five recorded attempts, design notes 28, 29, 37, 46, 51; summed up in 61) |
+| stretch: energy | <= 2 pJ | 4.94 | tt | missed (gates nothing) |
+| 4 standby current, PD, bias gated off, 1.98 V, 85 C, with the sequencer's routed gates and CLK from a kit inverter | <= 10 uA | 8.14 | ff_hot | met |
 | 4 standby_retention | 0 wrong bits | 0 | ff_hot | met |
-| 5 wake, release to first correct search, worse of IBIAS 3.2 and 4.8 uA | <= 150 ns | tt 15.98, ss_cold 17.54, ff_hot 15.27, sf_cold 16.84, fs_hot 16.00 | all five | met |
-| 6 margin at the strobe, 30 mismatch samples, the macro's compare-only core (all 17 amplifiers on VREF) | >= 60 mV | ss_cold 543 to 674, ff_hot 492 to 647 | ss_cold, ff_hot | met |
+| 5 wake, release to first correct search, worse of IBIAS 3.2 and 4.8 uA | <= 150 ns | tt 15.86, ss_cold 17.35, ff_hot 15.15, sf_cold 16.84, fs_hot 15.91 | all five | met |
+| 6 margin at the strobe, 30 mismatch samples, the macro's compare-only core (all 17 amplifiers on VREF) | >= 60 mV | ss_cold 546 to 670, ff_hot 537 to 649 | ss_cold, ff_hot | met |
 | margin_decisions (the project's own row): all 16 words' latched MATCH in both margin searches | 0 wrong bits | 0 in every sample | ss_cold, ff_hot | met |
-| sense_margin (signoff/sense_path.toml: DRC, LVS, extraction pass), one word raced against the dummy (benches/sense_path.sp) | >= 60 mV | ss_cold 530 to 683, ff_hot 462 to 603; sense_decisions (word 0's MATCH and VALID) 0 in every sample | ss_cold, ff_hot | met |
+| sense_margin (signoff/sense_path.toml: DRC, LVS, extraction pass), one word raced against the dummy (benches/sense_path.sp) | >= 60 mV | ss_cold 502 to 667, ff_hot 436 to 608; sense_decisions (word 0's MATCH and VALID) 0 in every sample | ss_cold, ff_hot | met |
 | stability: the bias servo's phase margin | >= 45 deg | tt 68.8, ss_cold 71.5, ff_hot 66.7, sf_cold 72.7, fs_hot 63.0 | all five | met (schematic: bias_mirror is not drawn) |
-| 7 model_delay against transistors (model against the compare-only core, same search) | <= 15 % | tt 1.34, ss_cold 3.11, ff_hot 1.02, sf_cold 1.98, fs_hot 1.91 (energy within 2.4, 2.7, 4.0, 1.6, 4.0 %) | all five | met |
+| 7 model_delay against transistors (model against the compare-only core, same search) | <= 15 % | tt 1.22, ss_cold 3.14, ff_hot 1.10, sf_cold 2.06, fs_hot 0.94 (energy within 3.1, 0.7, 4.0, 1.2, 4.2 %) | all five | met |
 | logic_bench: self-checking sequencer bench around the model | 0 failed checks | 0 (244 searches, 113 writes, 154 early requests checked) | no corner (Icarus) | met |
 | logic_reset: X or Z outputs after reset | 0 | 0 | no corner | met |
-| user_bench (the project's own row): a chip's testbench of the top `tenon_match` (tests/logic/user_tb.sv), compiled alone and with one more module, in Icarus 13.0 and 12.0 and Verilator 5.046, each corner's parameter file | 0 failed checks | 0 in 30 runs of 205 checks (`tclsh tools/user_bench.tcl`, run of 2026-12-24, model; not yet in a whole CI run) | no corner (five parameter files) | met |
+| user_bench (the project's own row): a chip's testbench of the top `tenon_match` (tests/logic/user_tb.sv), compiled alone and with one more module, in Icarus 13.0 and 12.0 and Verilator 5.046, each corner's parameter file | 0 failed checks | 0 in 30 runs of 205 checks (model) | no corner (five parameter files) | met |
 | flow_setup, flow_hold: the routed sequencer, slow and fast corners, 5 % derate | >= 0 ns | setup +4.87, hold +0.26 | slow, fast | met |
 | flow_route: detailed-route violations | 0 | 0 | | met |
 
@@ -149,7 +149,7 @@ ranges allow beyond the locked five, docs/crossings.md).
 - tenon_match's top is the sequencer around tcam_core (architecture, section 2): SLEEP in, READY out, PD
   driven. It adds one pin the architecture did not list, RST_N (asynchronous, active low), so that the
   sequencer starts known (the reset test counts every X or Z output after reset). N_WAKE = 1 cycle: the
-  first request is taken 37.5 ns after the release, against a worst measured wake of 17.54 ns (the wake row above).
+  first request is taken 37.5 ns after the release, against a worst measured wake of 17.35 ns (the wake row above).
 - A chip integrates the model through the top module `tenon_match` (`model/tenon_match_top.sv`: the
   sequencer around `tcam_core_model`, with the macro's pins VDD, VSS, IBIAS, VREF, CLK, RST_N, SLEEP, WE,
   SEARCH, WADDR, WD, WX, KEY, KMASK, MATCH, VALID, READY), the corner chosen by a parameter file
@@ -174,6 +174,8 @@ ranges allow beyond the locked five, docs/crossings.md).
 
 ## CI time
 
+The CI run of the results table (85efb7e, 2026-12-24, clean clone, empty HOME) took **60 minutes** on this
+machine (spec rows of `signoff/tenon_match.toml` 3006 s at `-j 4`). The split below is of an earlier run.
 On this 8-core, 24 GB machine `.ci/run` took **59 minutes** (the CI run of 2026-12-24 on a clean clone of
 b5d3c80, empty HOME, nothing else running): `signoff/sense_path.toml` ~5 minutes (its 60 samples 262 s),
 `signoff/tenon_match.toml` ~53 minutes (the spec rows 2894 s at `-j 4`, the three planted faults 313 s),

@@ -32,7 +32,7 @@ results table names the run of each figure and its source.
 | write and search in one cycle | WE = 1, SEARCH = 1 | the write is done; the search is not evaluated: VALID stays low, MATCH holds |
 | idle | WE = 0, SEARCH = 0 | nothing moves but the input latches; MATCH holds, VALID falls at the CLK rise |
 | power-down | PD = 1 at a CLK fall (bias current gated off by the chip) | CLK stopped inside, match lines and searchlines clamped to VSS, wordlines low, VBP at VDD, IBIAS cut; the table is kept. MATCH holds the last search's vector and VALID its level: high through power-down when PD rose at the fall of a search cycle, low when a cycle without a search came between (pd_out bench, below); through the sequencer READY is low, and neither is to be read |
-| wake | PD = 0 at a CLK fall, bias current back | the bias servo settles VBP in ~5 to 13 ns (bias_wake, schematic); at 40 MHz searches are correct from the first cycle after release (wake bench; wake row 15.27 to 17.54 ns from the release to that search's strobe, CI run of 2026-12-24). That first CLK rise comes half a cycle, 12.5 ns, after the release, and the fitted bias wake at ss_cold is 12.4 ns (model/params_ss_cold.txt, `wake_ns`), just under it: the claim holds at 40 MHz only, not with a shorter low phase. Through the sequencer the first request is taken 1.5 cycles after the release (READY, N_WAKE = 1) |
+| wake | PD = 0 at a CLK fall, bias current back | the bias servo settles VBP in ~5 to 13 ns (bias_wake, schematic); at 40 MHz searches are correct from the first cycle after release (wake bench; wake row 15.15 to 17.35 ns from the release to that search's strobe, CI run of 2026-12-24 on 85efb7e). That first CLK rise comes half a cycle, 12.5 ns, after the release, and the fitted bias wake at ss_cold is 12.4 ns (model/params_ss_cold.txt, `wake_ns`), just under it: the claim holds at 40 MHz only, not with a shorter low phase. Through the sequencer the first request is taken 1.5 cycles after the release (READY, N_WAKE = 1) |
 
 Encoding per cell: stored 1 = (A, B) = (1, 0), 0 = (0, 1), X = (0, 0). Bits 15..10
 form the first segment, 9..0 the second.
@@ -197,14 +197,14 @@ to 4 survivors, 3.95 with 16); the other groups read 2.67 and 2.74 pJ.
 | PD | out | to tcam_core: rises at the CLK fall after a rise that saw SLEEP high (a write or search taken at that rise completes in its high phase first); falls at the CLK fall after a rise that saw SLEEP low |
 
 READY rises N_WAKE = 1 cycle after the release, at a CLK fall: the first request is taken 37.5 ns after
-the release, its strobe ~45 ns after, against the wake row's 150 ns and the worst measured wake of 17.54 ns
-(ss_cold; the wake row in the CI run of 2026-12-24 on a clean clone of b5d3c80, the run of the README's
+the release, its strobe ~45 ns after, against the wake row's 150 ns and the worst measured wake of 17.35 ns
+(ss_cold; the wake row in the CI run of 2026-12-24 on a clean clone of 85efb7e, the run of the README's
 table). Routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (24 cells, a
 50 x 50 um core): setup slack +4.87 ns, hold slack +0.26 ns over the slow and fast corners with a 5 %
 derate, 0 route violations (`make seq-flow`, 2026-12-23). The self-checking bench around the model (SLEEP
 during a write, requests before READY, back-to-back sleep and wake, reset in sleep) and the Icarus reset
 test: 0 failures, 0 unknown outputs (`make seq-sim`). Standby at ff_hot with the sequencer's routed gates
-on the kit's cells and CLK from a kit inverter on the measured supply: 8.31 uA (the standby row in the same
+on the kit's cells and CLK from a kit inverter on the measured supply: 8.14 uA (the standby row in the same
 CI run of 2026-12-24, the README's figure; the routed gate netlist carries no wire parasitics and the kit's
 cell netlists no junction areas).
 
