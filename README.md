@@ -66,8 +66,9 @@ says otherwise.
 | flow_route: detailed-route violations | 0 | 0 | | met |
 
 The 300-sample record (`make lead-300`, outside CI; runs build/signoff/lead300/ss_cold and ff_hot of
-2026-12-23, extracted sense path): every sample right at both corners, margin 506 to 693 mV at ss_cold and
-492 to 721 mV at ff_hot, 0 wrong latched bits (docs/lead-300.md, design notes 39).
+2026-12-24 on 19ad578, the design of this table, extracted sense path): every sample right at both corners,
+margin 492.8 to 697.1 mV at ss_cold and 461.2 to 664.0 mV at ff_hot, 0 wrong latched bits (docs/lead-300.md,
+design notes 61).
 
 Planted faults, each caught by `signoff run` in that CI run: `guard_set_from_first_tap` (strobe_gen's guard
 set from the delay line's first tap: word 0's single mismatch reads as a match, and search_delay, which

@@ -268,10 +268,12 @@ files: 30 runs, 0 failed checks of 205 each (`tclsh tools/user_bench.tcl`, run o
 ## Margin against 300 mismatch samples (`make lead-300`, docs/lead-300.md)
 
 The margin bench at 300 samples at ss_cold and ff_hot (runs build/signoff/lead300/ss_cold and ff_hot of
-2026-12-23, extracted sense path, VREF 0.2 V, the pair of design notes 38, the bench with its idle first
-cycle of then, design notes 41), the dummy's lead and every
-word's decision under mismatch (design review R2): every sample right at both corners, margin 506 to
-693 mV at ss_cold and 492 to 721 mV at ff_hot, 0 wrong latched bits. The first record (VREF 0.1 V, both
+2026-12-24, extracted sense path, VREF 0.2 V, the pair of design notes 38, the keeper split and the
+front-end and timing cuts of design notes 46 and 51), the dummy's lead and every word's decision under
+mismatch (design review R2): every sample right at both corners, margin 492.8 to 697.1 mV at ss_cold and
+461.2 to 664.0 mV at ff_hot, 0 wrong latched bits. The record before those changes (2026-12-23, with the
+bench's idle first cycle of then, design notes 41) read 506 to 693 and 492 to 721 mV. The histogram below
+is of that earlier record (`make plots` not rerun). The first record (VREF 0.1 V, both
 pair devices at L 0.5) had 10 of 300 samples at ff_hot latch a mismatch as a match (design notes, 34).
 
 ![margin at the strobe, 300 samples each at ss_cold and ff_hot](margin_hist.png)

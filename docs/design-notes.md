@@ -577,4 +577,6 @@ carry each change; the three sense cells extracted, every other leaf a schematic
     segment sense with a fraction of mlsa2's switched capacitance, or a key path clocked with less, would
     be a new block, not a cut of these. Model parameter files regenerated on this design (`make
     model-params`, runs build/signoff/model_params and model_params_tt of 2026-12-24: model_delay 0.94 to
-    3.14 % at the five corners); the 300-sample record on this design: see docs/lead-300.md's date.
+    3.14 % at the five corners). The 300-sample record on this design (`make lead-300`, runs
+    build/signoff/lead300/ss_cold and ff_hot of 2026-12-24): every sample right, margin 492.8 to 697.1 mV
+    at ss_cold and 461.2 to 664.0 at ff_hot, 0 wrong latched bits (from 506 and 492 mV at the worst before).

@@ -8,21 +8,21 @@ ss_cold:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| at the second-segment amplifier input at the strobe: full match minus single second-segment mismatch, no trim; sense path extracted once drawn | at least 60 | 506.25 | mV | ss_cold sample 81 | 506.25 | 693.2 | met on the schematic |
+| at the second-segment amplifier input at the strobe: full match minus single second-segment mismatch, no trim; sense path extracted once drawn | at least 60 | 492.79 | mV | ss_cold sample 97 | 492.79 | 697.1 | met on the schematic |
 | latched MATCH of all 16 words in both margin searches, every sample (all 17 amplifiers firing on VREF) | at most 0 | 0 | wrong match bits | ss_cold sample 1 | 0 | 0 | met on the schematic |
 
 ff_hot:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| at the second-segment amplifier input at the strobe: full match minus single second-segment mismatch, no trim; sense path extracted once drawn | at least 60 | 492.45 | mV | ff_hot sample 2 | 492.45 | 721.02 | met on the schematic |
+| at the second-segment amplifier input at the strobe: full match minus single second-segment mismatch, no trim; sense path extracted once drawn | at least 60 | 461.18 | mV | ff_hot sample 144 | 461.18 | 664.04 | met on the schematic |
 | latched MATCH of all 16 words in both margin searches, every sample (all 17 amplifiers firing on VREF) | at most 0 | 0 | wrong match bits | ff_hot sample 1 | 0 | 0 | met on the schematic |
 
 Samples under the limit, by row and corner:
 
 | row | corner | samples | missing the limit | worst | worst sample |
 |---|---|---|---|---|---|
-| margin | ff_hot | 300 | 0 | 492.449 | 2 |
-| margin | ss_cold | 300 | 0 | 506.247 | 81 |
+| margin | ff_hot | 300 | 0 | 461.183 | 144 |
+| margin | ss_cold | 300 | 0 | 492.793 | 97 |
 | margin_decisions | ff_hot | 300 | 0 | 0 | 1 |
 | margin_decisions | ss_cold | 300 | 0 | 0 | 1 |
