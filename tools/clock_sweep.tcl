@@ -47,18 +47,21 @@ proc move {t p} {
     return [format %.6g $n]
 }
 
-# every NUMBERn in text moved (a time in ns)
-proc move_all {text p} {
+# every NUMBERn in text (a time in ns) replaced by the result of the command prefix fn applied to it
+proc map_times {text fn} {
     set out {}
     set i 0
     foreach {m num} [regexp -all -inline -indices {(?:^|[^0-9a-zA-Z_.])([0-9]+(?:\.[0-9]+)?)n(?![a-zA-Z0-9])} $text] {
         lassign $num a b
-        append out [string range $text $i [expr {$a - 1}]] [move [string range $text $a $b] $p]
+        append out [string range $text $i [expr {$a - 1}]] [{*}$fn [string range $text $a $b]]
         set i [expr {$b + 1}]
     }
     append out [string range $text $i end]
     return $out
 }
+
+# every NUMBERn in text moved to period p
+proc move_all {text p} { return [map_times $text [list apply {{p t} { move $t $p }} $p]] }
 
 proc tag {p} { return clk_p[string map {. p} [format %g $p]] }
 

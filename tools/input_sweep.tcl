@@ -26,17 +26,7 @@ set SHIFT0 0.2       ;# when the benches change their inputs after a CLK rise (n
 proc dtag {d} { return d[string map {. p - m} [format %g $d]] }
 
 # every NUMBERn of text moved by dt (ns)
-proc shift_all {text dt} {
-    set out {}
-    set i 0
-    foreach {m num} [regexp -all -inline -indices {(?:^|[^0-9a-zA-Z_.])([0-9]+(?:\.[0-9]+)?)n(?![a-zA-Z0-9])} $text] {
-        lassign $num a b
-        append out [string range $text $i [expr {$a - 1}]] [format %.6g [expr {[string range $text $a $b] + $dt}]]
-        set i [expr {$b + 1}]
-    }
-    append out [string range $text $i end]
-    return $out
-}
+proc shift_all {text dt} { return [map_times $text [list apply {{dt t} { format %.6g [expr {$t + $dt}] }} $dt]] }
 
 # the search_delay stimulus with SEARCH rising d after the CLK rise at 20 ns and falling d after the one at 120
 proc search_stim {text d} {
