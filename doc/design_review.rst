@@ -2,11 +2,12 @@ Design review: findings and what covers them
 ==============================================
 
 One row for each finding of the design review of the plan (R1 to R10), of the
-second review (its two cases), of the review of the first landing (F1 to F9)
-and of the review of the third landing (F10 to F13): the failing case, its
-severity, the fix or the reason for none, and the test or run of this project
-that covers it. Rows (``errors``, ``margin`` ...) are the checks of
-``signoff/tenon_match.toml`` and ``signoff/sense_path.toml``, run by CI.
+second review (its two cases), of the review of the first landing (F1 to F9),
+of the review of the third landing (F10 to F13) and of the case found after the
+sixth landing (SEARCH set-up): the failing case, its severity, the fix or the
+reason for none, and the test or run of this project that covers it. Rows
+(``errors``, ``margin`` ...) are the checks of ``signoff/tenon_match.toml`` and
+``signoff/sense_path.toml``, run by CI.
 "Extracted" means the drawn sense path (mlsa1, mlsa2, dummy_sense) extracted
 from its layout inside an otherwise schematic macro. Figures of record are in
 the README's table, each with the run that made it; design notes are cited by
@@ -172,3 +173,8 @@ Severity: **high**, a wrong search or write result or a missed limit;
        missed (61)
      - ``energy`` (in ``signoff/pending`` with its figure and attempts); ``make energy-breakdown`` by the
        budget's nine groups (design notes 50)
+   * - SEARCH set-up
+     - SEARCH 0.5 ns before CLK, new key: MATCH wrong, VALID high (ss_cold, sf_cold, ff_hot)
+     - high
+     - datasheet only: SEARCH before the key, whose latches it opens (design notes 62)
+     - no bench; ``input-sweep`` could not see it

@@ -140,9 +140,10 @@ ranges allow beyond the locked five, docs/crossings.md).
   capture, ends STROBE and starts the early reset; VALID rises two stages after DQ.
 - The key and mask are held in latches that open in the low phase before a search (KG and
   KGB from clk_gate, KG one gate from CLK) rather than in flops: the searchlines move while
-  the match lines are still reset. KEY and KMASK set-up is 0.5 ns before the CLK rise,
-  hold 0.2 ns after it. The write data, address and enable latches close one gate from
-  CLK and the data latches stay closed until WCLK has fallen (design review F1).
+  the match lines are still reset. KEY and KMASK set-up is 0.5 ns before the CLK rise
+  with SEARCH already high, hold 0.2 ns after it. The write data, address and enable
+  latches close one gate from CLK and the data latches stay closed until WCLK has fallen
+  (design review F1).
 - A write and a search asked in the same cycle: the write is done, the search is not
   evaluated, VALID stays low and MATCH holds the previous vector.
 - The bias mirror's release kick is a servo (design notes 8); its loop's phase margin is

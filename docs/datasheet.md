@@ -12,7 +12,7 @@ results table names the run of each figure and its source.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | CLK | in | 40 MHz nominal; the high phase evaluates or writes, the low phase resets |
-| SEARCH | in | asked in the low phase before the CLK rise, latched at the rise: this cycle searches |
+| SEARCH | in | asked in the low phase before the CLK rise and before the key, whose latches it opens (Timing); latched at the rise: this cycle searches |
 | KEY15..0, KMASK15..0 | in | key and mask; KMASK = 1 ignores the bit (SL = SLB = 0) |
 | WE, WADDR3..0 | in | write enable and word address, latched at the CLK rise |
 | WD15..0, WX15..0 | in | write data; WX = 1 stores X, else WD |
@@ -41,9 +41,9 @@ form the first segment, 9..0 the second.
 
 | parameter | value | how it was characterised |
 |---|---|---|
-| KEY, KMASK set-up to the CLK rise | 0.5 ns specified; 0.1 ns passes at every corner at 1.62 V, 0 ns fails at ss_cold | `make setup-sweep` (run build/setup/run of 2026-12-24, extracted sense path, VREF 0.2 V, the pair of design notes 38, the front-end and timing cuts): the search_delay bench with the key presented 0.3, 0.2, 0.1, 0 and -0.1 ns before each CLK rise (50 % to 50 %, 100 ps edges through 200 ohm) at the five corners; word 0's MATCH and VALID checked at the end of three searches (a wrong one prints the bench's 25 ns lower bound, "fails" below). -0.1 ns fails at every corner |
+| KEY, KMASK set-up to the CLK rise | 0.5 ns specified, with SEARCH already high; 0.1 ns passes at every corner at 1.62 V, 0 ns fails at ss_cold | `make setup-sweep` (run build/setup/run of 2026-12-24, extracted sense path, VREF 0.2 V, the pair of design notes 38, the front-end and timing cuts): the search_delay bench (SEARCH high from 24.8 ns before the first search's rise on) with the key presented 0.3, 0.2, 0.1, 0 and -0.1 ns before each CLK rise (50 % to 50 %, 100 ps edges through 200 ohm) at the five corners; word 0's MATCH and VALID checked at the end of three searches (a wrong one prints the bench's 25 ns lower bound, "fails" below). -0.1 ns fails at every corner |
 | KEY, KMASK hold after the CLK rise | 0.2 ns, as presented | every bench changes the key 0.2 ns after the rise or later and passes at every corner; not swept |
-| SEARCH set-up and hold to the CLK rise | set-up 0.5 ns: passes at ff_hot and sf_cold; 0.2 ns passes at ss_cold and sf_cold and fails at ff_hot, where that search read all 16 words matching with VALID high (design notes 59); 0 ns fails at ss_cold and ff_hot; hold 0 ns (0.1, 0 and -0.1 ns pass at ss_cold and ff_hot) | `make input-sweep` (runs build/inputs/run and build/inputs3/run of 2026-12-24, extracted sense path, 1.62 V, ss_cold and ff_hot, set-up 0.2 and 0.5 ns also at sf_cold): the search_delay bench with SEARCH rising D ns after the CLK rise before the first search (set-up 25 - D) and falling D ns after the last search's rise (hold D); every MATCH bit and VALID of its four searches checked (right cases of 4) |
+| SEARCH set-up and hold to the CLK rise | SEARCH opens the key and mask latches, so it must be high before KEY and KMASK take the search's key. The benches raise it 0.2 ns after the previous CLK rise (24.8 ns). With a new key, a 0.5 ns set-up fails at ss_cold, sf_cold and ff_hot (MATCH wrong with VALID high). Hold 0 ns (0.1, 0 and -0.1 ns pass at ss_cold and ff_hot) | `make input-sweep` (runs build/inputs/run and build/inputs3/run of 2026-12-24, extracted sense path, 1.62 V, ss_cold and ff_hot, set-up 0.2 and 0.5 ns also at sf_cold): the search_delay bench with SEARCH rising D ns after the CLK rise before the first search (set-up 25 - D) and falling D ns after the last search's rise (hold D); every MATCH bit and VALID of its four searches checked. The sweep moved SEARCH before one search only, which expects no match (0x0000); searchlines still holding the operating point's key read the same, so it did not test the set-up with a new key. The failing case with a new key: design review, row "SEARCH set-up", and design notes 62 |
 | WE, WADDR, WD, WX set-up and hold to the CLK rise | set-up 2 ns: passes at ss_cold, sf_cold and ff_hot; 1 ns fails at ss_cold and sf_cold (the write after a cycle without one, WE's set-up), 0.5 ns at ss_cold, sf_cold and ff_hot; hold 0.1 ns: passes at ss_cold and ff_hot, 0 ns fails at ff_hot (a word not addressed was written), -0.1 ns at both | `make input-sweep` (runs build/inputs/run and build/inputs2/run of 2026-12-24, 1.62 V, ss_cold and ff_hot, set-up 0.5 to 2 ns also at sf_cold; schematic: the write path has no drawn cell): the write_col bench (one column, its write periphery driven by the core's own clk_gate and in_latch; nine writes, the 16 words' final contents checked) with every change of WE, WADDR, WD and WX moved to D ns after its CLK rise |
 | CLK to MATCH, CLK to VALID | see below | `make out-times` (runs build/outtimes/v1p62, tt_v1p8 and fast_v1p98 of 2026-12-24, extracted sense path, IBIAS 3.2 uA): the search_delay bench's clk_match_ns and clk_valid_ns, from the CLK pin's rise (50 %) to MATCH0's move (its rise in a full match, its fall in a single mismatch) and to VALID's rise, the later of its searches |
 | shortest CLK period (50 % high) | 14 ns (71 MHz) at 1.62 V: at ss_cold 14 ns right (4 of 4 searches), 13 ns 1 of 4, 12 ns 0 of 4 (every MATCH vector right but VALID low: design notes 58); sf_cold right at 13 and 14; tt right at 12, 0 of 4 at 10. Searches only (the compare-only core has no write path; the write inputs' 2 ns set-up and the write's 0.17 to 0.28 ns after the wordline fit in a 7 ns phase, not run) | `make clock-sweep` (runs build/clock/run of 2026-12-24: 10 to 20 ns at ss_cold and tt; build/clock/run2: 13 and 14 ns at ss_cold and sf_cold; extracted sense path, 1.62 V, IBIAS 3.2 uA): the search_delay bench with every cycle moved to the period (CLK's rise and the inputs 0.2 ns after it kept, CLK's fall at half the period, the key 0.5 ns before the next rise); every MATCH bit and VALID of its four searches checked |
@@ -192,7 +192,7 @@ to 4 survivors, 3.95 with 16); the other groups read 2.67 and 2.74 pJ.
 | CLK | in | 40 MHz; the sequencer's own clock, stopped inside in sleep (the kit's clock-gate cell) |
 | RST_N | in | asynchronous reset, active low: PD = 0, READY = 0; READY rises at the first CLK fall after RST_N rises |
 | SLEEP | in | high asks for power-down; taken asynchronously when it falls (it restarts the stopped clock), then sampled at a CLK rise |
-| WE, SEARCH | in | the requests; passed to tcam_core only while READY is high, ignored otherwise (design review R6) |
+| WE, SEARCH | in | the requests; passed to tcam_core only while READY is high, ignored otherwise (design review R6). SEARCH reaches tcam_core through the sequencer's gate and needs tcam_core's set-up (Timing) |
 | READY | out | high when a write or search may be asked |
 | PD | out | to tcam_core: rises at the CLK fall after a rise that saw SLEEP high (a write or search taken at that rise completes in its high phase first); falls at the CLK fall after a rise that saw SLEEP low |
 
@@ -238,7 +238,7 @@ top is the module `tenon_match`, with the macro's pins:
 | CLK | in | 40 MHz nominal; inputs are taken at its rise |
 | RST_N | in | asynchronous reset of the sequencer, active low; READY rises one CLK fall after it rises |
 | SLEEP | in | power-down request; PD rises at the CLK fall after the CLK rise that sees it, READY falls with it; SLEEP low releases PD at the next CLK fall and READY rises one cycle later |
-| WE, SEARCH | in | write and search requests, taken only while READY is high (a request before READY is ignored) |
+| WE, SEARCH | in | write and search requests, taken only while READY is high (a request before READY is ignored). SEARCH reaches tcam_core through the sequencer's gate and needs tcam_core's set-up (Timing) |
 | WADDR[3:0], WD[15:0], WX[15:0] | in | the word written, its data and its X bits |
 | KEY[15:0], KMASK[15:0] | in | the search key and its mask (KMASK 1: bit not compared) |
 | MATCH[15:0], VALID | out | the match vector, VALID high from the search's decision to the next CLK rise |

@@ -549,7 +549,8 @@ carry each change; the three sense cells extracted, every other leaf a schematic
     in the waveforms: likely the key latches, which open in the low phase only when a search is asked, had
     not passed the key to the searchlines, so no word's stack pulled its match line. The benches present
     SEARCH 24.8 ns before the rise. At 0.5 ns ff_hot and sf_cold searched right (run build/inputs3/run),
-    which the datasheet gives. Hold: SEARCH falling 0.1 ns before the rise still searched.
+    which the datasheet then gave; that search could not show whether a new key was taken (entry 62). Hold:
+    SEARCH falling 0.1 ns before the rise still searched.
 60. **Write inputs need about 2 ns of set-up at the slow corners.** (`make input-sweep`, write_col with every
     change of WE, WADDR, WD and WX moved, 1.62 V, runs build/inputs/run and build/inputs2/run of 2026-12-24,
     schematic) Inputs changed 0.5 ns before the CLK rise left word 4 unwritten at ss_cold and sf_cold
@@ -580,3 +581,23 @@ carry each change; the three sense cells extracted, every other leaf a schematic
     3.14 % at the five corners). The 300-sample record on this design (`make lead-300`, runs
     build/signoff/lead300/ss_cold and ff_hot of 2026-12-24): every sample right, margin 492.8 to 697.1 mV
     at ss_cold and 461.2 to 664.0 at ff_hot, 0 wrong latched bits (from 506 and 492 mV at the worst before).
+
+## Seventh landing (2026-12-25): the SEARCH set-up
+
+62. **A 0.5 ns SEARCH set-up fails when the search brings a new key** (corrects entry 59). Case, run
+    outside this project's benches and not rerun here: tcam_core on transistors (sense path extracted),
+    IBIAS 3.2 uA sunk by a kit NMOS mirror, VREF 0.2 V through 2 kOhm, data pins through 1 kOhm with 200 ps
+    ramps, CLK from a kit clock buffer, each output into a kit inverter and 10 fF; a table with X bits;
+    after an idle cycle, each search's KEY/KMASK 3 ns before the CLK rise and SEARCH 0.5 ns before it.
+    ss_cold and sf_cold read FFFF with VALID high in all four searches (the searchlines never moved, so
+    every bit compared as masked); ff_hot read 0080 in three of four (the latches took the key bits that
+    fell, none that rose). At ss_cold a 1 ns set-up still failed three of four; 1.5 ns was right at
+    ss_cold and ff_hot; 0.5 ns with the key unchanged from the search before was right (the new key is
+    not taken, and the searchlines still carried that one).
+    Cause: sl_driver's key and mask latches are open only while KG = NOR(CLK, not SEARCH) is high, so a
+    late SEARCH leaves too short a window for a new key. Not the halved KG edge of entry 51: with clk_gate's
+    KG pull-ups at 3 um and KGB's pull-down at 1 um again, ss_cold still failed. Why `make input-sweep`
+    passed: it moved SEARCH before the first search only, which expects 0x0000, and searchlines still
+    holding the operating point's key read 0x0000 too; every other bench raises SEARCH 24.8 ns before the
+    rise. No limit sets the macro's input timing, so the circuit is kept; the datasheet now asks SEARCH
+    before the key, whose latches it opens, and quotes the benches' 24.8 ns, not a set-up figure.
