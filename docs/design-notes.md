@@ -592,8 +592,8 @@ carry each change; the three sense cells extracted, every other leaf a schematic
     ss_cold and sf_cold read FFFF with VALID high in all four searches (the searchlines never moved, so
     every bit compared as masked); ff_hot read 0080 in three of four (the latches took the key bits that
     fell, none that rose). At ss_cold a 1 ns set-up still failed three of four; 1.5 ns was right at
-    ss_cold and ff_hot; 0.5 ns with the key unchanged from the search before was right (the new key is
-    not taken, and the searchlines still carried that one).
+    ss_cold and ff_hot; at 0.5 ns a search whose key was unchanged from the search before was right,
+    but the next search's new key was not taken and the previous vector was read again.
     Cause: sl_driver's key and mask latches are open only while KG = NOR(CLK, not SEARCH) is high, so a
     late SEARCH leaves too short a window for a new key. Not the halved KG edge of entry 51: with clk_gate's
     KG pull-ups at 3 um and KGB's pull-down at 1 um again, ss_cold still failed. Why `make input-sweep`
